@@ -1,0 +1,38 @@
+# hydrobridge-amp
+CONFIG := signoff/hydrobridge.toml
+CORNER ?= tt
+
+.PHONY: all setup cells main test signoff bench pending clean
+
+all: cells
+
+setup: build/setup.done
+
+build/setup.done: tools/setup.sh
+	bash tools/setup.sh
+	mkdir -p build && touch $@
+
+# the ladder is typed out by its generator, and the committed copy must match it
+cells: setup
+	python3 cells/hb_ladder.py > build/hb_ladder.spice
+	cmp build/hb_ladder.spice cells/hb_ladder.spice || { echo "Error: cells/hb_ladder.spice differs from its generator's output"; exit 1; }
+
+# 1 kHz bridge transient through the whole channel at typical, both ranges
+main: cells
+	signoff sim $(CONFIG) tran --corner tt
+
+# one bench at one corner while designing: make bench BENCH=loop CORNER=ss_cold
+bench: cells
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: cells
+	python3 -m pytest -q tests
+
+signoff: cells
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

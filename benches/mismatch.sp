@@ -1,0 +1,49 @@
+hydrobridge-amp offset and dc common-mode rejection
+.include ../cells/hb_top.spice
+.include lib/bridge.inc
+xdut vinp vinn vout ref g64 vdd 0 hb_top
+
+* common mode moved 50 mV down, then 50 mV up, through the bridge excitation
+.control
+set num_threads=1
+alterparam dcm = -0.05
+reset
+op
+.endc
+.include lib/state.inc
+.control
+set out_low = "$&v(vout)" ref_low = "$&v(ref)" v1_low = "$&v(xdut.v1)" fb1_low = "$&v(xdut.fb1)" vinn_low = "$&v(vinn)"
+alterparam dcm = 0.05
+reset
+op
+.endc
+.include lib/state.inc
+.control
+set out_high = "$&v(vout)" ref_high = "$&v(ref)" v1_high = "$&v(xdut.v1)" fb1_high = "$&v(xdut.fb1)" vinn_high = "$&v(vinn)"
+
+* offset at zero input and nominal common mode, referred to the ref pin
+alterparam dcm = 0
+reset
+op
+.endc
+.include lib/state.inc
+.control
+let range64 = v(g64) gt v(vdd)/2
+let gain_ideal = 8 + 56*range64
+let vos_signed_mv = 1000*(v(vout) - v(ref))/gain_ideal
+let vos_mv = abs(vos_signed_mv)
+echo "vos_mv = $&vos_mv"
+echo "vos_signed_mv = $&vos_signed_mv"
+
+let acm = abs(($out_high - $ref_high) - ($out_low - $ref_low))/0.1
+let cmrr_db = 20*log10(gain_ideal/max(acm, 1e-12))
+echo "acm = $&acm"
+echo "cmrr_db = $&cmrr_db"
+
+* oa1's loaded gain, from its output and input moves over the same step
+let oa1_out_step = abs($v1_high - $v1_low)
+let oa1_in_step = abs(($vinn_high - $fb1_high) - ($vinn_low - $fb1_low))
+let a1_loaded_db = 20*log10(oa1_out_step/max(oa1_in_step, 1e-15))
+echo "a1_loaded_db = $&a1_loaded_db"
+.endc
+.end

@@ -1,0 +1,10 @@
+# Benches: ngspice control-language traps met while writing the decks
+
+These are faults in the first drafts of the benches, each of which stopped a run with an ngspice error before any figure was printed.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| `indexing a scalar` after an operating point | An .op result is a scalar, and ngspice refuses an index on it, while a transient gives a vector whose last point is wanted | `benches/lib/state.inc` takes the last point as a product with a selector vector, which serves both |
+| `ambiguous output redirect` | `>` inside `let` and `if` is read as redirection | relations are written `gt` and `lt` |
+| a vector `is not available` after `dc` or `tran` | a `let` vector lives in the plot in which it was made, and each analysis makes a new plot | values carried across analyses are kept with `set` and read back as `$name` |
+| `v(g64)` missing after a transient's `.op` | a `.save` list keeps only the vectors that it names, the operating point's too | the tran bench saves `v(g64)` with `v(vout)` |
