@@ -2,7 +2,7 @@
 CONFIG := signoff/hydrobridge.toml
 CORNER ?= tt
 
-.PHONY: all setup cells main test signoff bench pending clean
+.PHONY: all setup cells main test signoff bench pending gmid clean
 
 all: cells
 
@@ -30,6 +30,15 @@ test: cells
 
 signoff: cells
 	signoff run $(CONFIG)
+
+# gm/Id curves of the kit at tt, 25 C, |vds| 0.6 V, which the first-cut sizes came from
+gmid: setup
+	mkdir -p build/char
+	cp char/gmid.sp build/char/
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/char/.spiceinit
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/char/kit.spice
+	cd build/char && ngspice -b gmid.sp > gmid.log 2>&1
+	python3 char/gmid_table.py build/char/gmid.out
 
 pending:
 	@cat signoff/pending

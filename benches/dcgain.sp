@@ -29,5 +29,15 @@ echo "gain_meas = $&gain_meas"
 echo "err_pct = $&err_pct"
 echo "out_low_v = $&out_low_v"
 echo "out_high_v = $&out_high_v"
+
+* tail headroom of both op-amps at +full scale, the sweep's last point
+let tail_oa1_mv = 1000*(abs(@m.xdut.xoa1.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xoa1.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let casc_oa1_mv = 1000*(abs(@m.xdut.xoa1.xcasc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xoa1.xcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let tail_oa2_mv = 1000*(abs(@m.xdut.xoa2.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xoa2.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let casc_oa2_mv = 1000*(abs(@m.xdut.xoa2.xcasc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xoa2.xcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "tail_oa1_mv = $&tail_oa1_mv"
+echo "casc_oa1_mv = $&casc_oa1_mv"
+echo "tail_oa2_mv = $&tail_oa2_mv"
+echo "casc_oa2_mv = $&casc_oa2_mv"
 .endc
 .end

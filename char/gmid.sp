@@ -1,6 +1,7 @@
 gm/Id characterisation of the channel's devices at tt, 25 C
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the kit's tt section, written by make gmid from PDK_ROOT
+.include kit.spice
 
 * nmos at vds 0.6 V, pmos at vsd 0.6 V
 vg g 0 0.5
@@ -21,7 +22,6 @@ xl8 dp gp s s sky130_fd_pr__pfet_01v8_lvt w=10 l=8
 set num_threads=1
 save @m.xn1.msky130_fd_pr__nfet_01v8[gm] @m.xn1.msky130_fd_pr__nfet_01v8[id] @m.xn1.msky130_fd_pr__nfet_01v8[gds] @m.xn4.msky130_fd_pr__nfet_01v8[gm] @m.xn4.msky130_fd_pr__nfet_01v8[id] @m.xn4.msky130_fd_pr__nfet_01v8[gds] @m.xn15.msky130_fd_pr__nfet_01v8[gm] @m.xn15.msky130_fd_pr__nfet_01v8[id] @m.xn15.msky130_fd_pr__nfet_01v8[gds] @m.xp1.msky130_fd_pr__pfet_01v8[gm] @m.xp1.msky130_fd_pr__pfet_01v8[id] @m.xp1.msky130_fd_pr__pfet_01v8[gds] @m.xp4.msky130_fd_pr__pfet_01v8[gm] @m.xp4.msky130_fd_pr__pfet_01v8[id] @m.xp4.msky130_fd_pr__pfet_01v8[gds] @m.xl2.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xl2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xl2.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xl4.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xl4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xl4.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xl8.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xl8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xl8.msky130_fd_pr__pfet_01v8_lvt[gds]
 dc vg 0.05 1.3 0.01
-let devices = 0
 wrdata gmid.out @m.xn1.msky130_fd_pr__nfet_01v8[gm] @m.xn1.msky130_fd_pr__nfet_01v8[id] @m.xn1.msky130_fd_pr__nfet_01v8[gds] @m.xn4.msky130_fd_pr__nfet_01v8[gm] @m.xn4.msky130_fd_pr__nfet_01v8[id] @m.xn4.msky130_fd_pr__nfet_01v8[gds] @m.xn15.msky130_fd_pr__nfet_01v8[gm] @m.xn15.msky130_fd_pr__nfet_01v8[id] @m.xn15.msky130_fd_pr__nfet_01v8[gds] @m.xp1.msky130_fd_pr__pfet_01v8[gm] @m.xp1.msky130_fd_pr__pfet_01v8[id] @m.xp1.msky130_fd_pr__pfet_01v8[gds] @m.xp4.msky130_fd_pr__pfet_01v8[gm] @m.xp4.msky130_fd_pr__pfet_01v8[id] @m.xp4.msky130_fd_pr__pfet_01v8[gds] @m.xl2.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xl2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xl2.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xl4.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xl4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xl4.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xl8.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xl8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xl8.msky130_fd_pr__pfet_01v8_lvt[gds]
 .endc
 .end

@@ -69,8 +69,10 @@ a bench of ``signoff/hydrobridge.toml`` and is started with ``make bench BENCH=<
      - Every bench checks each bias current, ref and the start-up branch, and prints an Error line
        that voids its run when one is wrong. The start-up time counts only when the final current
        lies within 30% of its design value.
-     - ``benches/lib/state.inc`` in every bench. A planted fault that disconnects the start-up
-       branch will land with the start-up row, once that row is met at every corner.
+     - ``benches/lib/state.inc`` in every bench but ``startup``, which reports a reference that
+       never settles as the run's whole length (100 us). The planted fault
+       ``tests/faults/startup_branch_open.patch`` cuts the start-up injector's drain and must fail
+       the startup row (``[[fault]]`` in ``signoff/hydrobridge.toml``).
    * - R9
      - OA1's part of the x64 gain error was missed. It drives the upper half of the ladder into a
        node that moves 2 mV, an effective 250 ohm load.
