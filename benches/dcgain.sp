@@ -16,7 +16,8 @@ let gain_ideal = 8 + 56*range64
 let full_scale = 0.04 - 0.036*range64
 let sweep_low = -full_scale
 let sweep_step = full_scale/10
-set full_scale = "$&full_scale" gain_ideal = "$&gain_ideal"
+let sweep_back = -sweep_step
+set full_scale = "$&full_scale" gain_ideal = "$&gain_ideal" sweep_low = "$&sweep_low" sweep_back = "$&sweep_back"
 save vout ref
 dc vsig $&sweep_low $&full_scale $&sweep_step
 let out = v(vout) - v(ref)
@@ -30,14 +31,17 @@ echo "err_pct = $&err_pct"
 echo "out_low_v = $&out_low_v"
 echo "out_high_v = $&out_high_v"
 
-* tail headroom of both op-amps at +full scale, the sweep's last point
-let tail_oa1_mv = 1000*(abs(@m.xdut.xoa1.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xoa1.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let casc_oa1_mv = 1000*(abs(@m.xdut.xoa1.xcasc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xoa1.xcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let tail_oa2_mv = 1000*(abs(@m.xdut.xoa2.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xoa2.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let casc_oa2_mv = 1000*(abs(@m.xdut.xoa2.xcasc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xoa2.xcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "tail_oa1_mv = $&tail_oa1_mv"
-echo "casc_oa1_mv = $&casc_oa1_mv"
-echo "tail_oa2_mv = $&tail_oa2_mv"
-echo "casc_oa2_mv = $&casc_oa2_mv"
+* headroom of both op-amps at +full scale, the sweep's last point, then at -full scale
+.endc
+.include lib/headroom.inc
+.control
+echo "headroom_pos_oa1_mv = $&headroom_oa1_mv"
+echo "headroom_pos_oa2_mv = $&headroom_oa2_mv"
+dc vsig $full_scale $sweep_low $sweep_back
+.endc
+.include lib/headroom.inc
+.control
+echo "headroom_neg_oa1_mv = $&headroom_oa1_mv"
+echo "headroom_neg_oa2_mv = $&headroom_oa2_mv"
 .endc
 .end

@@ -14,10 +14,11 @@ let final = ib[last]
 let ib_final_ua = 1e6*final
 echo "ib_final_ua = $&ib_final_ua"
 
-* settled time: the first point after the last one outside a 5% band around the final value
-let outside = abs(ib - final) gt 0.05*final
-let place = vecmax(outside*vector(length(ib)))
-let t_ref_us = 1e6*time[min(place + 1, last)]
+let settle_signal = ib
+.endc
+.include lib/settle.inc
+.control
+let t_ref_us = t_settle_us
 
 * a dead or wrong reference has no settled time, so the whole run length stands for it
 * the row then fails on its figure, and the ref and start-up checks below would only repeat it

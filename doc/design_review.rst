@@ -70,7 +70,9 @@ a bench of ``signoff/hydrobridge.toml`` and is started with ``make bench BENCH=<
        that voids its run when one is wrong. The start-up time counts only when the final current
        lies within 30% of its design value.
      - ``benches/lib/state.inc`` in every bench but ``startup``, which reports a reference that
-       never settles as the run's whole length (100 us). The planted fault
+       never settles as the run's whole length (100 us). ``tests/test_state_check.py`` shows a
+       dead reference voiding the power bench, and ``tests/test_bench_decks.py`` a ref 80 mV
+       off voiding the dcgain bench. The planted fault
        ``tests/faults/startup_branch_open.patch`` cuts the start-up injector's drain and must fail
        the startup row (``[[fault]]`` in ``signoff/hydrobridge.toml``).
    * - R9
@@ -84,9 +86,57 @@ a bench of ``signoff/hydrobridge.toml`` and is started with ``make bench BENCH=<
      - costs a margin
      - Input pair's n-well on its common source, tail and cascode near Vgs - Vth of 0.08 V with a
        tracking cascode bias.
-     - ``dcgain`` at ss_cold, +full scale, printing the tail's and the cascode's vds - vdsat.
+     - ``dcgain`` at ss_cold, printing the least vds - vdsat of each op-amp's signal-path
+       devices, the tail and its cascode among them, at both ends of full scale.
    * - R11
      - A stray ref term in the first channel equation.
      - cosmetic
      - Corrected.
      - none needed
+
+Review of the folded-cascode op-amp
+-----------------------------------
+
+The op-amp's first stage was changed from a simple nfet mirror load to a folded cascode (see
+``doc/notes/opamp-first-stage-gain.md``). The change was reviewed in the same way, by a reviewer
+who had no part in it and got only the requirements and the new circuit. The review ran its own
+short ngspice decks, which are not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - OA1's phase margin at x64 followed the passives and the bias current. With ss
+       transistors, low-corner passives, -40 C and 1.62 V it was 51.3 deg, and at ff_cold it was
+       57.4 deg.
+     - blocks pm_oa1 at a crossing
+     - Miller capacitor of 10 units instead of 8 and a nulling resistor of 2.1 kohm instead of
+       1.66 kohm.
+     - ``loop`` at every corner (74.9 deg worst, ff_cold, x64) and ``make crossings``
+       (69.7 deg at ss_cold_passives_low), recorded in ``doc/crossings.md``.
+   * - C2
+     - hb_bias gives 15.4 to 15.8 uA when heat meets low-corner resistors, outside the state
+       check's window, so every bench there is void.
+     - blocks the crossing runs
+     - None yet. hb_bias must be flattened over temperature and resistor corner. The row
+       ``crossings`` of ``signoff/pending`` holds it.
+     - ``make crossings`` at ff_hot_low_supply and ss_hot_passives_low.
+   * - C3
+     - The dcgain bench printed the headroom of the tail and its cascode only, at +full scale,
+       while the folding sinks are the tightest devices of the new op-amp.
+     - coverage
+     - The bench prints the least vds - vdsat over all 16 signal-path devices of each op-amp at
+       both ends of the sweep (``benches/lib/headroom.inc``, typed out by its generator).
+     - ``dcgain`` at ss_cold (58.5 mV), and ``tests/test_bench_decks.py``, which holds one
+       device in triode.
+
+Checked and found sound by the reviewer: the headroom of every saturated device at the four
+sign-off corners and four crossings, OA1's and OA2's output ranges and currents, OA2's and the
+buffer's margins, the start-up of the op-amp's own bias chain after a 10 us ramp at every corner,
+the noise, the power sum, the mismatch figures and the benches' parameter handling.

@@ -50,18 +50,20 @@ Every figure is the worst over the corners tt (1.8 V, 25 C), ss_cold (1.62 V, -4
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | input-referred noise at 10 kHz, x64 | 20 nV/rtHz max | 14.48 nV/rtHz | ss_hot |
-| phase margin, OA1 loop | 55 deg min | 57.4 deg | ff_cold, x64 |
-| phase margin, OA2 loop | 55 deg min | 78.6 deg | ff_cold, x8 |
+| phase margin, OA1 loop | 55 deg min | 74.9 deg | ff_cold, x64 |
+| phase margin, OA2 loop | 55 deg min | 83.6 deg | ff_cold, x8 |
 | phase margin, reference buffer loop | 55 deg min | 86.5 deg | ff_cold |
-| -3 dB bandwidth, x8 | 500 kHz min | 1122 kHz | ss_cold |
-| -3 dB bandwidth, x64 | 80 kHz min | 124 kHz | ss_cold |
+| -3 dB bandwidth, x8 | 500 kHz min | 818 kHz | ss_cold |
+| -3 dB bandwidth, x64 | 80 kHz min | 98.3 kHz | ss_cold |
 | DC gain error | 3% max | 0.11% | ff_cold, x64 |
-| input offset, worst of 30 mismatch samples | 5 mV max | 1.54 mV | tt, x64 |
-| CMRR at DC, x64, worst of 30 mismatch samples | 66 dB min | 77.9 dB | tt |
+| input offset, worst of 30 mismatch samples | 5 mV max | 1.66 mV | tt, x8 |
+| CMRR at DC, x64, worst of 30 mismatch samples | 66 dB min | 78.8 dB | tt |
 | supply power at typical | 2.2 mW max | 1.81 mW | tt |
-| 1 kHz bridge signal, gain error | 3% max | 0.11% | ff_cold, x64 |
+| 1 kHz bridge signal, gain error | 3% max | 0.10% | ss_hot, x64 |
 | reference start-up after a 10 us ramp | 20 us max | 10.2 us | ss_cold |
 | noise at 10 kHz, x64, typical (stretch) | 12 nV/rtHz max | 13.19 nV/rtHz, unmet | tt |
+
+`make crossings` runs every bench once more at four crossings of the corners, outside CI. Its last results are in `doc/crossings.md`. Two of the crossings, hot with low-corner resistors, still push the bias current out of its window.
 
 The behavioural model, the drawn op-amp core and the extracted re-simulation are not built yet. They and every other open item stand in `signoff/pending`, which CI prints.
 
@@ -88,7 +90,7 @@ Each bench in `benches/` is a plain ngspice deck on hb_top, fed through a bridge
 | noise | .noise at 10 kHz, referred to vinp - vinn, bridge noiseless | en_10k_nv, each block's share |
 | loop | Tian loop gain of OA1, OA2 and the buffer | pm_oa1_deg, pm_oa2_deg, pm_buf_deg |
 | ac | .ac through the bridge | bw_khz |
-| dcgain | .dc over full scale | err_pct, tail headroom |
+| dcgain | .dc over full scale | err_pct, least headroom of each op-amp |
 | mismatch | .op at zero input and at two common modes | vos_mv, cmrr_db |
 | power | transient from a supply ramp, idle current | p_mw |
 | tran | 1 kHz full-scale bridge signal | gain_err_pct |

@@ -14,4 +14,4 @@ The first stage becomes a folded cascode. The pair's drains go to two low-voltag
 
 ## Result
 
-With the folded cascode, the full signoff run on the schematic gives a worst gain error of 0.11% (dcgain, ff_cold, x64), a worst CMRR of 77.9 dB over 30 samples (mismatch, tt, x64) and a worst noise of 14.5 nV/rtHz (noise, ss_hot, x64). The op-amp's current rose from about 300 uA to about 330 uA at tt, and the channel's power is 1.81 mW (power, tt).
+With the folded cascode, the full signoff run on the schematic gives a worst gain error of 0.11% (dcgain, ff_cold, x64), a worst CMRR of 78.8 dB over 30 samples (mismatch, tt, x64) and a worst noise of 14.5 nV/rtHz (noise, ss_hot, x64). The op-amp's current rose from about 300 uA to about 330 uA at tt, and the channel's power is 1.81 mW (power, tt).

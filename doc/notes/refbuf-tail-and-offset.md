@@ -6,7 +6,7 @@ The buffer's closed-loop output resistance is close to 1/gm of its pfet_01v8_lvt
 
 That tail, fed by the 11.5 uA that hb_bias gives at tt, took the channel to 2.19 mW (power bench, tt, schematic) against the 2.2 mW limit, before the folded-cascode op-amp added its own current.
 
-Fix: the tail went back to 26 diode units, 300 uA at tt. The channel measures vout against ref, so the buffer's output resistance moves vout and ref together and stays out of the channel's CMRR. The full signoff run gives 1.81 mW (power, tt) and 77.9 dB of CMRR at worst (mismatch, tt, x64), both on the schematic.
+Fix: the tail went back to 26 diode units, 300 uA at tt. The channel measures vout against ref, so the buffer's output resistance moves vout and ref together and stays out of the channel's CMRR. The full signoff run gives 1.81 mW (power, tt) and 78.8 dB of CMRR at worst (mismatch, tt, x64), both on the schematic.
 
 ## Systematic offset of ref
 
