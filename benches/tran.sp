@@ -4,7 +4,6 @@ hydrobridge-amp 1 kHz full-scale bridge signal through the channel
 xdut vinp vinn vout ref g64 vdd 0 hb_top
 .include lib/state_save.inc
 .save v(vout) v(g64)
-.param fsig=1k
 
 .control
 set num_threads=1

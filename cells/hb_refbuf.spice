@@ -17,7 +17,7 @@ xdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd
 * rb is about 1/gm of the pair, near 400 ohm, and the supply power sets the limit
 xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=520 l=1 nf=26 ad=75.4 as=75.4 pd=527.54 ps=527.54
 
-* input pair, gm/id 18, about 4 ms a side
+* input pair, gm/id 18, about 2.7 ms a side at 150 ua
 * l is kept at 0.5 because lvt loses gm/id quickly with length
 xinp mirror mid tail vdd sky130_fd_pr__pfet_01v8_lvt w=3200 l=0.5 nf=160 ad=464 as=464 pd=3246.4 ps=3246.4
 xinn ref fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=3200 l=0.5 nf=160 ad=464 as=464 pd=3246.4 ps=3246.4
