@@ -1,7 +1,5 @@
 import math
 import os
-import shutil
-import subprocess
 import sys
 
 import numpy
@@ -9,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "lib"))
 import loopgain  # noqa: E402
+from ngspice_deck import run  # noqa: E402
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "two_pole_loop.sp")
 
@@ -25,14 +24,10 @@ def expected(gm1, r1, c1, gm2, r2, c2, rout, rin):
 
 
 def simulate(tmp_path, **values):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed, so the probe arithmetic cannot be checked")
     deck = open(CASE).read()
     line = ".param " + " ".join(f"{name}={value}" for name, value in values.items())
-    deck = deck.replace(".control", line + "\n.control", 1)
-    (tmp_path / "loop.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
+    output = run(tmp_path, deck.replace(".control", line + "\n.control", 1))
+    assert "Error" not in output, output
     return loopgain.loop_figures(str(tmp_path), "test")
 
 

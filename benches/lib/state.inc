@@ -1,5 +1,6 @@
 * reference state at the last point of the analysis just run
-* every bench includes this after its first analysis, so a dead or wrong reference voids the run
+* the benches include this after their analyses, so a dead or wrong reference voids the run
+* startup has its own check, since a reference that never settles is its figure
 * a transient must save the probed vectors, or the product below scales their value by the length
 .control
 let state_n = length(v(vdd))
