@@ -6,13 +6,16 @@ xdut vinp vinn vout ref g64 vdd 0 hb_top
 * the reference current is oa1's bias, taken at the bias block's output
 .control
 set num_threads=1
-save vdd ref @m.xdut.xbias.xo1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsu.msky130_fd_pr__nfet_01v8[id]
+save vdd ref v(kelvin) vreplica#branch @m.xdut.xbias.xo1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsu.msky130_fd_pr__nfet_01v8[id]
 tran 20n 100u
 let ib = @m.xdut.xbias.xo1.msky130_fd_pr__nfet_01v8[id]
 let last = length(ib) - 1
 let final = ib[last]
 let ib_final_ua = 1e6*final
 echo "ib_final_ua = $&ib_final_ua"
+.endc
+.include lib/design_current.inc
+.control
 
 let settle_signal = ib
 .endc
@@ -22,8 +25,8 @@ let t_ref_us = t_settle_us
 
 * a dead or wrong reference has no settled time, so the whole run length stands for it
 * the row then fails on its figure, and the ref and start-up checks below would only repeat it
-if abs(ib_final_ua - 10) gt 3
-  echo "note: the reference ended outside 7 to 13 uA and never settled"
+if abs(ib_final_ua - ib_design_ua) gt 0.3*ib_design_ua
+  echo "note: the reference ended more than 30% from its design value and never settled"
   let t_ref_us = 100
 else
   let startup = @m.xdut.xbias.xsu.msky130_fd_pr__nfet_01v8[id]

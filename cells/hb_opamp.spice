@@ -34,7 +34,9 @@ xin1b fold1 inp common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45
 xin2a fold2 inn common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
 xin2b fold2 inn common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
 
-* folding sinks, 8.8 units, 101 uA at gm/id 10.8, l 8 and 2.5k degeneration for flicker
+* folding sinks, 8.8 units, 101 uA at gm/id 10.8
+* l 8 and 2.5k of degeneration cut the sinks' own flicker at the folds; the kit models no flicker in
+* res_high_po, so the resistors add their thermal noise only
 xsink1 fold1 vbn ns1 vss sky130_fd_pr__nfet_01v8 w=211.2 l=8 nf=6 ad=30.624 as=30.624 pd=212.94 ps=212.94
 xsink2 fold2 vbn ns2 vss sky130_fd_pr__nfet_01v8 w=211.2 l=8 nf=6 ad=30.624 as=30.624 pd=212.94 ps=212.94
 xrs1 ns1 vss vss sky130_fd_pr__res_high_po w=5.73 l=42.4
@@ -45,9 +47,10 @@ xcn1 first vcn fold1 vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=
 xcn2 mirror vcn fold2 vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * pfet cascode mirror, load gm/id 9, cascode gm/id 17
-* 5.5k source degeneration cuts the load flicker, so the loads can stay short and keep the mirror doublet above the crossover
-xrl1 vdd ls1 vss sky130_fd_pr__res_high_po w=0.69 l=10.5
-xrl2 vdd ls2 vss sky130_fd_pr__res_high_po w=0.69 l=10.5
+* 5.5k source degeneration cuts the loads' own flicker, so the loads can stay short and keep the mirror doublet above the crossover
+* the resistors add thermal noise only, since the kit models no flicker in res_high_po
+xrl1 vdd ls1 vss sky130_fd_pr__res_high_po w=2.85 l=46.8
+xrl2 vdd ls2 vss sky130_fd_pr__res_high_po w=2.85 l=46.8
 xld1 lc1 mirror ls1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xld2 lc2 mirror ls2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcp1 mirror vcp lc1 vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=8 ad=46.4 as=46.4 pd=322.32 ps=322.32

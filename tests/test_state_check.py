@@ -26,7 +26,7 @@ def test_live_reference_passes_the_check(tmp_path):
 
 def test_dead_reference_voids_the_power_run(tmp_path):
     output = run(tmp_path, bench("power", bias=dead_bias(tmp_path)))
-    assert "Error: a bias current is outside 7 to 13 uA" in output
+    assert "Error: a bias current is more than 30% from the design value" in output
     assert value(output, "ib_oa1_ua") < 1
 
 

@@ -21,5 +21,8 @@ esn bn vinn sig 0 0.5
 vg64 g64drive 0 {g64*vdd}
 rg64 g64drive g64 10k
 
+* the bias block's design current, read by the state check
+.include bias_design.inc
+
 * 2 pF sampling capacitor
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

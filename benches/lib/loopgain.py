@@ -71,19 +71,23 @@ def loop_figures(folder, name):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        sys.exit("usage: loopgain.py FOLDER (or SIGNOFF_DIR set)")
+    folder = os.environ.get("SIGNOFF_DIR")
+    arguments = sys.argv[1:]
+    single = arguments[:1] == ["--single"]
+    names = arguments[1:] if single else arguments
+    if not folder or not names or (single and len(names) != 1):
+        sys.exit("usage: SIGNOFF_DIR=FOLDER loopgain.py LOOP [LOOP ...] | --single LOOP")
     failed = False
-    for name in ("oa1", "oa2", "buf"):
+    for name in names:
         try:
             margin, unity = loop_figures(folder, name)
         except MeasureError as error:
             print(f"Error: loop {name}: {error}")
             failed = True
             continue
-        print(f"pm_{name}_deg = {margin:.2f}")
-        print(f"ugf_{name}_mhz = {unity / 1e6:.4f}")
+        label = "" if single else f"_{name}"
+        print(f"pm{label}_deg = {margin:.2f}")
+        print(f"ugf{label}_mhz = {unity / 1e6:.4f}")
     sys.exit(1 if failed else 0)
 
 
