@@ -61,10 +61,12 @@ xcp2 first vcp lc2 vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=8 ad=46.4 as=46.
 xdrive out first vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=2 nf=24 ad=139.2 as=139.2 pd=966.96 ps=966.96
 
-* miller compensation, 18 pF and 2.1k nulling
+* miller compensation, 18 pF and 2.6k nulling
 * sized for oa1 at x64, a near-unity follower, when the bias runs high with low-corner passives
 * gm2 is close to gm1, so without xrzero the right-half-plane zero lands at the crossover
-xrzero first zero vss sky130_fd_pr__res_high_po w=1.41 l=7.5
+* 2.6k against 1/gm2 of 1.15k puts the zero about 6 MHz into the left half plane at tt, and its lead
+* holds the margin at ss, 85 c with low-corner passives, where the loop crosses highest
+xrzero first zero vss sky130_fd_pr__res_high_po w=1.41 l=10
 xcc1 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
