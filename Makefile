@@ -2,7 +2,7 @@
 CONFIG := signoff/hydrobridge.toml
 CORNER ?= tt
 
-.PHONY: all setup cells main test signoff bench pending gmid crossings clean
+.PHONY: all setup cells main test signoff bench pending gmid headroom noise-shares crossings clean
 
 all: cells
 
@@ -42,13 +42,45 @@ gmid: setup
 	cd build/char && ngspice -b gmid.sp > gmid.log 2>&1
 	python3 char/gmid_table.py build/char/gmid.out
 
+# device listings on the schematic, kept out of every sign-off configuration; results go in doc/schematic-listings.md
+# each run's lines are kept in build/listings/BENCH.log, and the target fails when a run fails or prints an Error line
+CORNERS := tt ss_cold ss_hot ff_cold ss_hot_passives_low
+LISTING = mkdir -p build/listings && rm -f build/listings/$(1).log && status=0 && \
+	for corner in $(CORNERS); do \
+	  signoff sim $(2) $(1) --corner $$corner --at g64=0,1 --schematic >> build/listings/$(1).log 2>&1 || status=1; \
+	  for post in build/signoff/$(3).sim.$(1)/spec/$(1)/*/post.log; do \
+	    test -f $$post && { echo "post script, $$post:"; cat $$post; } >> build/listings/$(1).log; \
+	  done; \
+	done; cat build/listings/$(1).log; \
+	test $$status = 0 && ! grep -q Error build/listings/$(1).log
+
+headroom: cells
+	@$(call LISTING,headroom,listings/channel.toml,listings)
+
+noise-shares: cells
+	@$(call LISTING,noise_shares,listings/channel.toml,listings)
+
+# the op-amp core, drawn by its Magic script; the script stops before writing when it fails
+.PHONY: layout layout-png
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hb_opamp.tcl > build/layout/hb_opamp.log 2>&1
+	test -s build/layout/hb_opamp.gds || { tail -5 build/layout/hb_opamp.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/hb_opamp.gds doc/hb_opamp_layout.png
+
 # every bench once at the specification's corner crossings, outside CI; results go in doc/crossings.md
-CROSSINGS := ss_cold_passives_low ff_cold_passives_high ff_hot_low_supply ss_hot_passives_low
+CROSSINGS := ss_cold_passives_low ff_cold_passives_high ff_hot_low_supply
 BENCHES := noise loop ac dcgain mismatch power tran startup
+LISTED := headroom noise_shares
 crossings: cells
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner --at g64=0,1; \
+	done; \
+	for bench in $(LISTED); do \
+	  signoff sim listings/crossings.toml $$bench --corner $$corner --at g64=0,1 --schematic; \
 	done; done 2>&1 | tee build/crossings/crossings.log
 
 pending:

@@ -16,8 +16,7 @@ let gain_ideal = 8 + 56*range64
 let full_scale = 0.04 - 0.036*range64
 let sweep_low = -full_scale
 let sweep_step = full_scale/10
-let sweep_back = -sweep_step
-set full_scale = "$&full_scale" gain_ideal = "$&gain_ideal" sweep_low = "$&sweep_low" sweep_back = "$&sweep_back"
+set full_scale = "$&full_scale" gain_ideal = "$&gain_ideal" sweep_low = "$&sweep_low"
 save vout ref
 dc vsig $&sweep_low $&full_scale $&sweep_step
 let out = v(vout) - v(ref)
@@ -30,18 +29,5 @@ echo "gain_meas = $&gain_meas"
 echo "err_pct = $&err_pct"
 echo "out_low_v = $&out_low_v"
 echo "out_high_v = $&out_high_v"
-
-* headroom of both op-amps at +full scale, the sweep's last point, then at -full scale
-.endc
-.include lib/headroom.inc
-.control
-echo "headroom_pos_oa1_mv = $&headroom_oa1_mv"
-echo "headroom_pos_oa2_mv = $&headroom_oa2_mv"
-dc vsig $full_scale $sweep_low $sweep_back
-.endc
-.include lib/headroom.inc
-.control
-echo "headroom_neg_oa1_mv = $&headroom_oa1_mv"
-echo "headroom_neg_oa2_mv = $&headroom_oa2_mv"
 .endc
 .end

@@ -15,7 +15,7 @@ op
 let step_out = v(vout) - v(ref)
 let step_in1 = v(vinn) - v(xdut.fb1)
 let step_v1 = v(xdut.v1)
-set out_low = "$&step_out" in1_low = "$&step_in1" v1_low = "$&step_v1"
+set low_plot = $curplot
 alterparam dcm = 0.05
 reset
 op
@@ -25,7 +25,7 @@ op
 let step_out = v(vout) - v(ref)
 let step_in1 = v(vinn) - v(xdut.fb1)
 let step_v1 = v(xdut.v1)
-set out_high = "$&step_out" in1_high = "$&step_in1" v1_high = "$&step_v1"
+set high_plot = $curplot
 
 * offset at zero input and nominal common mode, referred to the ref pin
 alterparam dcm = 0
@@ -41,14 +41,15 @@ let vos_mv = abs(vos_signed_mv)
 echo "vos_mv = $&vos_mv"
 echo "vos_signed_mv = $&vos_signed_mv"
 
-let acm = abs($out_high - $out_low)/0.1
+* differences taken across the two plots at full precision, since six printed digits can round a tiny step to zero
+let acm = abs({$high_plot}.step_out - {$low_plot}.step_out)/0.1
 let cmrr_db = 20*log10(gain_ideal/max(acm, 1e-12))
 echo "acm = $&acm"
 echo "cmrr_db = $&cmrr_db"
 
 * oa1's loaded gain, from its output and input moves over the same step
-let oa1_out_step = abs($v1_high - $v1_low)
-let oa1_in_step = abs($in1_high - $in1_low)
+let oa1_out_step = abs({$high_plot}.step_v1 - {$low_plot}.step_v1)
+let oa1_in_step = abs({$high_plot}.step_in1 - {$low_plot}.step_in1)
 let a1_loaded_db = 20*log10(oa1_out_step/max(oa1_in_step, 1e-15))
 echo "a1_loaded_db = $&a1_loaded_db"
 .endc

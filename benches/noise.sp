@@ -11,13 +11,12 @@ op
 .control
 echo "g64_pin_v = $&v(g64)"
 
-* one frequency with per-device contributions, referred to vinp - vinn
+* one frequency, referred to vinp - vinn
 noise v(vout,ref) vsig lin 1 10k 10k 1
 setplot noise1
 let en_10k_nv = 1e9*inoise_spectrum
 echo "en_10k_nv = $&en_10k_nv"
 let gain_10k = onoise_spectrum/inoise_spectrum
 echo "gain_10k = $&gain_10k"
-print all > noise_devices.txt
 .endc
 .end

@@ -12,8 +12,8 @@ xn2 dn vn vs vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=32 ad=27.84 as=27.84 pd=20
 * it holds the drain of xn2 near 0.3 v, so the supply no longer reaches the core through dibl of the l 1 device.
 xn3 vp vc dn vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
-* 12.4 kohm, ut ln(8) across it
-* the current is set 15% high at tt so that the corners (res_high_po and temperature) spread evenly about 10 ua.
+* 12.4 kohm, n ut ln(8) across it, 71 mv at tt with n about 1.33
+* the current is ptat over the res_high_po resistance, so it spreads unevenly over the corners, from 8.5 ua at ss_cold to 15.8 ua at ss_hot_passives_low (11.5 ua at tt).
 xr1 vs vss vss sky130_fd_pr__res_high_po w=1 l=37
 
 * output reference, two pmos units

@@ -25,19 +25,17 @@ xbufn g64p g64n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xbufp g64p g64n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * range switches in series with the op-amp inputs, so they carry no ladder current
-* nfet w 10 gives about 150 ohm at 0.5 v, 1.8 v gate; the pfet only helps above mid-rail
+* nfet w 10 gives about 150 ohm at 0.5 v with a 1.8 v gate
+* there is no pfet half, because at the 0.5 v taps it would never conduct (|vth| near 1.1 v at ss_cold) and would only add capacitance and leakage.
 xs8ln fb1 g64n t8l vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xs8lp fb1 g64p t8l vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs64ln fb1 g64p t64l vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xs64lp fb1 g64n t64l vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs8hn fb2 g64n t8h vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xs8hp fb2 g64p t8h vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs64hn fb2 g64p t64h vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xs64hp fb2 g64n t64h vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * x8 lead capacitor across the 8 units from v1 to t8l
 * about 7 times the tap's capacitance, so the tap divides as the resistors do
-xclead v1 t8l sky130_fd_pr__cap_mim_m3_1 w={LEAD} l={LEAD}
+* the kit's first terminal is the top plate, so the bottom plate's stray capacitance is placed on v1, which oa1 drives, and not on the tap.
+xclead t8l v1 sky130_fd_pr__cap_mim_m3_1 w={LEAD} l={LEAD}
 
 * unit string, ref to out, each unit its own four instances for independent mismatch
 """

@@ -23,8 +23,8 @@ xinp mirror mid tail vdd sky130_fd_pr__pfet_01v8_lvt w=3200 l=0.5 nf=160 ad=464 
 xinn ref fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=3200 l=0.5 nf=160 ad=464 as=464 pd=3246.4 ps=3246.4
 
 * mirror load, gm/id 5.5, l 4 for 1/f
-* vgs is set near vdd/2 so both pair drains sit at the same voltage, which keeps the
-* pair's large gds out of the systematic offset
+* the diode's vgs stays near 0.8 v while ref follows vdd/2, so the pair drains match only at the low supply.
+* they are 7 mv apart at ss_cold, 70 mv at tt and 166 mv at ff_cold, and the pair's gds turns that into systematic offset on ref.
 xmirin mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=56 l=4 nf=8 ad=8.12 as=8.12 pd=58.32 ps=58.32
 xmirout ref mirror vss vss sky130_fd_pr__nfet_01v8 w=56 l=4 nf=8 ad=8.12 as=8.12 pd=58.32 ps=58.32
 

@@ -34,6 +34,16 @@ def test_mismatch_reads_offset_cmrr_and_loaded_gain(tmp_path):
     assert value(output, "a1_loaded_db") == pytest.approx(80, abs=0.05)
 
 
+def test_cmrr_keeps_a_common_mode_gain_below_six_digits(tmp_path):
+    # 2e-8 moves the output 2 nV over the 0.1 V step, below the sixth digit of its 4 mV offset
+    tiny = STANDIN.read_text().replace("+ 0.01*((v(vinp)", "+ 2e-8*((v(vinp)")
+    (tmp_path / "tiny.spice").write_text(tiny)
+    output = run(tmp_path, bench("mismatch", top=tmp_path / "tiny.spice", params=".param g64=0"))
+    assert "Error" not in output
+    assert value(output, "acm") == pytest.approx(2e-8, rel=1e-3)
+    assert value(output, "cmrr_db") == pytest.approx(20 * math.log10(8 / 2e-8), abs=0.05)
+
+
 def test_offset_sign_follows_the_output(tmp_path):
     negative = STANDIN.read_text().replace("+ 0.5m)", "- 0.5m)")
     (tmp_path / "negative.spice").write_text(negative)
@@ -62,7 +72,7 @@ def test_state_check_voids_a_ref_far_from_mid_rail(tmp_path):
 
 
 def test_headroom_is_positive_in_saturation(tmp_path):
-    output = standin(tmp_path, "dcgain", 1)
+    output = standin(tmp_path, "headroom", 1)
     for name in ("headroom_pos_oa1_mv", "headroom_neg_oa2_mv"):
         assert 50 < value(output, name) < 1800
 
@@ -71,6 +81,6 @@ def test_headroom_finds_a_device_in_triode(tmp_path):
     # one folding sink held at 20 mV of vds, far below its vdsat
     triode = STANDIN.read_text().replace("xsink1 nd nd vss vss", "vsqueeze squeezed vss 0.02\nxsink1 squeezed nd vss vss")
     (tmp_path / "triode.spice").write_text(triode)
-    output = run(tmp_path, bench("dcgain", top=tmp_path / "triode.spice", params=".param g64=1"))
+    output = run(tmp_path, bench("headroom", top=tmp_path / "triode.spice", params=".param g64=1"))
     assert value(output, "headroom_pos_oa1_mv") < -30
     assert value(output, "headroom_neg_oa2_mv") < -30

@@ -1,5 +1,7 @@
 import math
 import os
+import re
+import subprocess
 import sys
 
 import numpy
@@ -92,3 +94,70 @@ def test_short_file_fails(tmp_path):
     (tmp_path / "loop_oa1_i.txt").write_text("1 2 3\n")
     with pytest.raises(loopgain.MeasureError):
         loopgain.loop_figures(str(tmp_path), "oa1")
+
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "lib", "loopgain.py")
+
+
+def command(arguments, folder=None):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, SCRIPT] + arguments, env=environment, capture_output=True, text=True,
+                          timeout=60)
+
+
+def printed(output):
+    return dict(re.findall(r"(?m)^(\w+) = (\S+)$", output))
+
+
+def two_loops(tmp_path):
+    """The files of two known loops, named a and b, in one folder."""
+    for name, values in (("a", CASES[0]), ("b", CASES[2])):
+        simulate(tmp_path, **values)
+        for run_name in ("v", "i"):
+            os.replace(tmp_path / f"loop_test_{run_name}.txt", tmp_path / f"loop_{name}_{run_name}.txt")
+
+
+def test_command_single_loop(tmp_path):
+    two_loops(tmp_path)
+    done = command(["--single", "b"], tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = printed(done.stdout)
+    assert set(figures) == {"pm_deg", "ugf_mhz"}
+    margin, unity = expected(**CASES[2])
+    assert float(figures["pm_deg"]) == pytest.approx(margin, abs=1.0)
+    assert float(figures["ugf_mhz"]) == pytest.approx(unity / 1e6, rel=0.03)
+
+
+def test_command_names_each_loop(tmp_path):
+    two_loops(tmp_path)
+    done = command(["a", "b"], tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = printed(done.stdout)
+    assert set(figures) == {"pm_a_deg", "ugf_a_mhz", "pm_b_deg", "ugf_b_mhz"}
+    for name, values in (("a", CASES[0]), ("b", CASES[2])):
+        margin, unity = expected(**values)
+        assert float(figures[f"pm_{name}_deg"]) == pytest.approx(margin, abs=1.0)
+        assert float(figures[f"ugf_{name}_mhz"]) == pytest.approx(unity / 1e6, rel=0.03)
+
+
+@pytest.mark.parametrize("arguments, folder", [
+    (["oa1"], None),
+    ([], "here"),
+    (["--single"], "here"),
+    (["--single", "a", "b"], "here"),
+])
+def test_command_without_folder_or_name_fails(tmp_path, arguments, folder):
+    done = command(arguments, tmp_path if folder else None)
+    assert done.returncode != 0
+    assert "usage" in done.stderr
+    assert not printed(done.stdout)
+
+
+def test_command_with_a_missing_loop_fails(tmp_path):
+    two_loops(tmp_path)
+    done = command(["a", "oa1"], tmp_path)
+    assert done.returncode == 1
+    assert "Error: loop oa1:" in done.stdout
+    assert "pm_a_deg" in printed(done.stdout)

@@ -11,11 +11,11 @@ python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore 
 
 # tools of the machine that no registry serves
 missing=""
-for tool in ngspice signoff; do
+for tool in ngspice magic netgen signoff; do
   command -v "$tool" >/dev/null || missing="$missing $tool"
 done
 if [ -n "$missing" ]; then
-  echo "Error: missing EDA tools:$missing (the project needs ngspice 45, signoff and the sky130A PDK)" >&2
+  echo "Error: missing EDA tools:$missing (the project needs ngspice 45, Magic, netgen, signoff and the sky130A PDK)" >&2
   exit 1
 fi
 if [ ! -f "${PDK_ROOT:-/nonexistent}/sky130A/libs.tech/combined/sky130.lib.spice" ]; then

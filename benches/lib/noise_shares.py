@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Input-referred noise of each block and the largest devices, from the noise bench's device listing.
+"""Input-referred noise of each block and the largest devices, from the noise_shares bench's device listing.
 
 The listing is ngspice's `print all` of the noise1 plot at one frequency: onoise_spectrum and
 inoise_spectrum in V/rtHz and one onoise.<device> total per device, with its parts under

@@ -24,7 +24,7 @@ xo3 d3 d3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xsu d1 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends hb_bias_standin
 
-* the signal-path devices whose headroom dcgain prints, as diodes sharing 10 uA a polarity
+* the signal-path devices whose headroom the headroom bench prints, as diodes sharing 10 uA a polarity
 .subckt hb_opamp_standin vdd vss
 ip pd vss 10u
 in vdd nd 10u

@@ -87,13 +87,15 @@ Each bench in `benches/` is a plain ngspice deck on hb_top, fed through a bridge
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| noise | .noise at 10 kHz, referred to vinp - vinn, bridge noiseless | en_10k_nv, each block's share |
+| noise | .noise at 10 kHz, referred to vinp - vinn, bridge noiseless | en_10k_nv |
 | loop | Tian loop gain of OA1, OA2 and the buffer | pm_oa1_deg, pm_oa2_deg, pm_buf_deg |
 | ac | .ac through the bridge | bw_khz |
-| dcgain | .dc over full scale | err_pct, least headroom of each op-amp |
+| dcgain | .dc over full scale | err_pct |
 | mismatch | .op at zero input and at two common modes | vos_mv, cmrr_db |
 | power | transient from a supply ramp, idle current | p_mw |
 | tran | 1 kHz full-scale bridge signal | gain_err_pct |
 | startup | 10 us supply ramp from 0 V | t_ref_us |
 
-The project's own tests in `tests/` cover the measurement code that the benches run after ngspice: the loop-gain arithmetic on two-pole loops of known phase margin, and the noise shares.
+Two more benches read the op-amps' devices by schematic name, which an extracted op-amp does not keep, so they run on the schematic only, by `make headroom` and `make noise-shares`, and `signoff run` never runs them. headroom gives the least vds - vdsat of each op-amp's signal-path devices at both ends of full scale, and noise_shares the noise of each block and device at 10 kHz. Their last figures are in `doc/schematic-listings.md`.
+
+The project's own tests in `tests/` cover the measurement code that the benches run after ngspice: the loop-gain arithmetic on two-pole loops of known phase margin and its command line, the noise shares, the benches' own arithmetic on an ideal stand-in channel, and the state check against a dead and a runaway reference.

@@ -1,0 +1,52 @@
+# Schematic listings
+
+Two benches read hb_opamp's devices by their schematic names: the headroom of each op-amp's signal-path devices and the noise share of each block and device. An extracted op-amp renumbers its devices, so these benches run on the schematic only and no sign-off configuration includes them. They are listed in `benches/listings.toml`, which only `listings/channel.toml` (the sign-off corners) and `listings/crossings.toml` (the crossings) include, and they always run with `--schematic`. `signoff run` never runs them.
+
+| Bench | Deck | Figures |
+|---|---|---|
+| headroom | `benches/headroom.sp` | least vds - vdsat over the 16 signal-path devices of each op-amp (`benches/lib/headroom.inc`), at +full scale (headroom_pos_oa1_mv, headroom_pos_oa2_mv) and at -full scale (headroom_neg_oa1_mv, headroom_neg_oa2_mv) |
+| noise_shares | `benches/noise_shares.sp` | input-referred noise at 10 kHz of each block (share_oa1_nv, share_oa2_nv, share_lad_nv, share_bias_nv, share_buf_nv) and the eight largest devices, from ngspice's device listing by `benches/lib/noise_shares.py` |
+
+`make headroom` and `make noise-shares` run each bench at the five sign-off corners in both ranges and keep the lines in `build/listings/`. A target fails when a run fails or prints an Error line. `make crossings` runs both benches at the crossings of `crossings/crossings.toml` as well.
+
+## Headroom
+
+Full scale is 40 mV at x8 and 4 mV at x64. Each entry is the lesser of the two ends of full scale, in mV. The figures below are from the schematic, by `make headroom` for the sign-off corners and by the two benches' commands of `make crossings` (`signoff sim listings/crossings.toml headroom --corner C --at g64=0,1 --schematic`) for the crossings.
+
+| Corner | Bias current | OA1, x8 | OA2, x8 | OA1, x64 | OA2, x64 |
+|---|---|---|---|---|---|
+| tt | 11.5 uA | 69.5 | 69.0 | 69.5 | 69.0 |
+| ss_cold | 8.5 uA | 58.5 | 58.5 | 58.5 | 58.5 |
+| ss_hot | 11.6 uA | 81.1 | 80.8 | 81.3 | 80.9 |
+| ff_cold | 11.5 uA | 60.8 | 60.3 | 60.8 | 60.4 |
+| ss_hot_passives_low | 15.8 uA | 68.7 | 68.7 | 68.7 | 68.7 |
+| ss_cold_passives_low (crossing) | 11.7 uA | 52.7 | 52.8 | 52.8 | 52.8 |
+| ff_cold_passives_high (crossing) | 8.4 uA | 67.1 | 66.7 | 67.1 | 66.8 |
+| ff_hot_low_supply (crossing) | 15.4 uA | 67.5 | 56.0 | 67.5 | 62.8 |
+
+Every signal-path device stays in saturation over full scale. The least margin is 52.7 mV, at ss_cold_passives_low. At ff_hot_low_supply OA2's margin falls at +full scale, where its output swings highest.
+
+## Noise shares
+
+Each entry is a density at 10 kHz referred to vinp - vinn, in nV/rtHz, with the bridge noiseless. The shares add in power to the total. The figures are from the schematic, by `make noise-shares` for the sign-off corners and by `signoff sim listings/crossings.toml noise_shares --corner C --at g64=0,1 --schematic` for the crossings.
+
+| Corner | Range | Total | OA1 | OA2 | Ladder | Bias | Buffer |
+|---|---|---|---|---|---|---|---|
+| tt | x8 | 16.52 | 8.78 | 8.78 | 10.89 | 0.10 | 0.06 |
+| tt | x64 | 13.19 | 8.78 | 8.78 | 4.43 | 0.16 | 0.04 |
+| ss_cold | x8 | 15.24 | 8.02 | 8.02 | 10.19 | 0.10 | 0.08 |
+| ss_cold | x64 | 12.11 | 8.02 | 8.02 | 4.26 | 0.15 | 0.05 |
+| ss_hot | x8 | 18.66 | 9.45 | 9.45 | 13.03 | 0.10 | 0.09 |
+| ss_hot | x64 | 14.46 | 9.45 | 9.45 | 5.55 | 0.17 | 0.06 |
+| ff_cold | x8 | 14.05 | 7.78 | 7.79 | 8.73 | 0.17 | 0.04 |
+| ff_cold | x64 | 11.52 | 7.78 | 7.79 | 3.40 | 0.20 | 0.03 |
+| ss_hot_passives_low | x8 | 17.07 | 8.99 | 8.99 | 11.39 | 0.09 | 0.05 |
+| ss_hot_passives_low | x64 | 13.67 | 8.99 | 8.99 | 5.01 | 0.14 | 0.03 |
+| ss_cold_passives_low (crossing) | x8 | 13.92 | 7.57 | 7.57 | 8.89 | 0.08 | 0.04 |
+| ss_cold_passives_low (crossing) | x64 | 11.37 | 7.57 | 7.57 | 3.83 | 0.12 | 0.03 |
+| ff_cold_passives_high (crossing) | x8 | 15.34 | 8.20 | 8.20 | 10.05 | 0.20 | 0.08 |
+| ff_cold_passives_high (crossing) | x64 | 12.22 | 8.20 | 8.20 | 3.88 | 0.23 | 0.05 |
+| ff_hot_low_supply (crossing) | x8 | 17.43 | 9.37 | 9.37 | 11.32 | 0.17 | 0.05 |
+| ff_hot_low_supply (crossing) | x64 | 14.11 | 9.37 | 9.37 | 4.83 | 0.20 | 0.04 |
+
+At x64 the two op-amps give most of the noise, and the eight input-pair halves (xin1a, xin1b, xin2a and xin2b of each) are the largest devices, 3.32 nV/rtHz each at tt. At x8 the ladder's share is the largest, because each sense tap sits behind about seven units of the string (56 in parallel with 8, 3.5 kohm), against about one unit at x64.
