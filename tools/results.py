@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Results table of a sign-off run, with each figure's source taken from the run that made it.
+
+Run from the project's root after `signoff run signoff/NAME.toml`: python3 tools/results.py NAME
+
+The worst value of each row comes from the run's spec/values.csv. Its source comes from the
+cells.spice of the run folder that gave that value, where signoff marks every cell that Magic
+extracted (`* CELL, extracted by Magic`). values.csv's own netlist column is not used, because it
+reads schematic whenever any cell of a bench has no layout.
+"""
+
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic\s*$", re.MULTILINE)
+
+
+class ResultsError(Exception):
+    pass
+
+
+def load_rows(limits_path):
+    try:
+        with open(limits_path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultsError(f"{limits_path}: {error}") from None
+    if not rows:
+        raise ResultsError(f"{limits_path}: no [[spec]] rows")
+    return rows
+
+
+def load_values(run_root):
+    path = Path(run_root, "spec", "values.csv")
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ResultsError(str(error)) from None
+    values = {}
+    for record in records:
+        try:
+            values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+        except (KeyError, TypeError, ValueError):
+            raise ResultsError(f"{path}: unreadable record {record}") from None
+    return values
+
+
+def run_folder(run_root, bench, where):
+    """The folder of one run, named as signoff names it: 'tt g64=1 sample 7' is tt_g64_1_sample_7."""
+    return Path(run_root, "spec", bench, re.sub(r"[ =]", "_", where))
+
+
+def source_of(folder):
+    path = Path(folder, "cells.spice")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ResultsError(f"no cells.spice for the run: {error}") from None
+    if not text.startswith("* The cells of bench"):
+        raise ResultsError(f"{path}: not a cell listing written by signoff")
+    extracted = sorted(set(EXTRACTED.findall(text)))
+    return "extracted " + ", ".join(extracted) if extracted else "schematic"
+
+
+def worst(row, entries):
+    if "max" in row:
+        return max(entries, key=lambda entry: entry[1])
+    if "min" in row:
+        return min(entries, key=lambda entry: entry[1])
+    raise ResultsError(f"row {row['name']} has no limit")
+
+
+def limit_text(row):
+    return f"{row['max']} max" if "max" in row else f"{row['min']} min"
+
+
+def table(run_root, limits_path, config):
+    rows = load_rows(limits_path)
+    values = load_values(run_root)
+    lines = ["| Row | Limit | Worst | Where | Source | Run |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        entries = values.get(row["name"])
+        if not entries:
+            lines.append(f"| {name} | {limit_text(row)} {row.get('unit', '')} | not measured | | | |")
+            continue
+        where, value = worst(row, entries)
+        folder = run_folder(run_root, bench, where)
+        run = f"`signoff run signoff/{config}.toml`, {folder.relative_to(run_root)}"
+        lines.append(f"| {name} | {limit_text(row)} {row.get('unit', '')} | {value:.4g} {row.get('unit', '')} "
+                     f"| {where} | {source_of(folder)} | {run} |")
+    return "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: results.py NAME (after signoff run signoff/NAME.toml)")
+    config = sys.argv[1]
+    try:
+        print(table(Path("build/signoff", config), Path("signoff", f"{config}.limits.toml"), config))
+    except ResultsError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
