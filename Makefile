@@ -2,7 +2,7 @@
 CONFIG := signoff/hydrobridge.toml
 CORNER ?= tt
 
-.PHONY: all setup cells main test signoff bench pending gmid headroom noise-shares crossings clean
+.PHONY: all setup cells main test signoff results bench pending gmid headroom noise-shares crossings clean
 
 all: cells
 
@@ -20,18 +20,24 @@ cells: setup
 	cmp build/headroom.inc benches/lib/headroom.inc || { echo "Error: benches/lib/headroom.inc differs from its generator's output"; exit 1; }
 
 # 1 kHz bridge transient through the whole channel at typical, both ranges
-main: cells
+main: cells layout
 	signoff sim $(CONFIG) tran --corner tt
 
 # one bench at one corner while designing: make bench BENCH=loop CORNER=ss_cold
-bench: cells
+bench: cells layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: cells
 	python3 -m pytest -q tests
 
-signoff: cells
-	signoff run $(CONFIG)
+signoff: cells layout
+	signoff run signoff/hydrobridge.toml
+	signoff run signoff/hb_opamp.toml
+
+# results tables of the last sign-off runs, each figure with its source and run
+results:
+	python3 tools/results.py hydrobridge
+	python3 tools/results.py hb_opamp
 
 # gm/Id curves of the kit at tt, 25 C, |vds| 0.6 V, which the first-cut sizes came from
 gmid: setup
@@ -60,10 +66,12 @@ headroom: cells
 noise-shares: cells
 	@$(call LISTING,noise_shares,listings/channel.toml,listings)
 
-# the op-amp core, drawn by its Magic script; the script stops before writing when it fails
+# the op-amp core, drawn by its Magic script; the script stops before writing when it fails,
+# and the old GDS goes first so that a stale drawing never passes for a new one
 .PHONY: layout layout-png
 layout:
 	mkdir -p build/layout
+	rm -f build/layout/hb_opamp.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hb_opamp.tcl > build/layout/hb_opamp.log 2>&1
 	test -s build/layout/hb_opamp.gds || { tail -5 build/layout/hb_opamp.log; exit 1; }
 

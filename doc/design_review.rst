@@ -1,10 +1,15 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was drawn, by hand calculation from the
-kit's model cards. Every finding below was fixed in the plan, and none eased a limit of the
-specification. The last column names the test or run that covers each one. A run named there is
-a bench of ``signoff/hydrobridge.toml`` and is started with ``make bench BENCH=<name> CORNER=<corner>``.
+Each review below read the design independently of its making, from the requirements and the plan
+or the landed circuit alone, and hunted faults that it could show with a failing case. Each section
+names the runs that its review made. Every finding was fixed or is listed with its reason, and none
+eased a limit of the specification. The last column names the test or run that covers each one. A
+run named there is a bench of ``signoff/hydrobridge.toml`` and is started with
+``make bench BENCH=<name> CORNER=<corner>``, unless the row says otherwise.
+
+The first review read the plan of the channel before any circuit was drawn and worked by hand
+calculation from the kit's model cards, with no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -98,9 +103,63 @@ Review of the folded-cascode op-amp
 -----------------------------------
 
 The op-amp's first stage was changed from a simple nfet mirror load to a folded cascode (see
-``doc/notes/opamp-first-stage-gain.md``). The change was reviewed in the same way, by a reviewer
-who had no part in it and got only the requirements and the new circuit. The review ran its own
-short ngspice decks, which are not kept in the project.
+``doc/notes/opamp-first-stage-gain.md``). The change was read in the same way, from the
+requirements and the new circuit only, and the review ran its own short ngspice decks, which are
+not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - OA1's phase margin at x64 followed the passives and the bias current. With ss
+       transistors, low-corner passives, -40 C and 1.62 V it was 51.3 deg, and at ff_cold it was
+       57.4 deg.
+     - blocks pm_oa1 at a crossing
+     - Miller capacitor of 10 units instead of 8 and a nulling resistor of 2.1 kohm instead of
+       1.66 kohm.
+     - ``loop`` at every corner (74.9 deg worst, ff_cold, x64) and ``make crossings``
+       (69.7 deg at ss_cold_passives_low), recorded in ``doc/crossings.md``.
+   * - F2
+     - hb_bias gives 15.4 to 15.8 uA when heat meets low-corner resistors, outside the state
+       check's window, so every bench there is void.
+     - blocks the crossing runs
+     - The state window now follows hb_bias's design current n Ut ln 8 / R at each run's
+       temperature and resistor corner (``benches/lib/design_current.inc``, a replica of the bias
+       resistor in ``benches/lib/bias_design.inc``), within 30%. The outputs lie 2% below to 7.4%
+       above it over the five sign-off corners and three crossings. ss_hot_passives_low is now a
+       sign-off corner.
+     - ``make crossings`` at ff_hot_low_supply (``doc/crossings.md``), every bench at
+       ss_hot_passives_low in the sign-off, and ``tests/test_state_check.py``, in which a dead
+       and a runaway reference (``tests/faults/bias_resistor_halved.patch``) each void the power
+       run.
+   * - F3
+     - The dcgain bench printed the headroom of the tail and its cascode only, at +full scale,
+       while the folding sinks are the tightest devices of the new op-amp.
+     - coverage
+     - The least vds - vdsat over all 16 signal-path devices of each op-amp is listed at both
+       ends of the sweep (``benches/lib/headroom.inc``, typed out by its generator), now by the
+       schematic bench ``headroom`` (see P1 below).
+     - ``make headroom`` at ss_cold (58.5 mV, ``doc/schematic-listings.md``), and
+       ``tests/test_bench_decks.py``, which holds one device in triode.
+
+Checked and found sound in that review: the headroom of every saturated device at the four
+sign-off corners and four crossings, OA1's and OA2's output ranges and currents, OA2's and the
+buffer's margins, the start-up of the op-amp's own bias chain after a 10 us ramp at every corner,
+the noise, the power sum, the mismatch figures and the benches' parameter handling.
+
+Review of the first channel
+---------------------------
+
+The landed channel (cells, benches, configuration) was read as at a design review. Its benches
+were rerun at the four sign-off corners of the time, every transistor's operating point was dumped
+at each corner, and the loop arithmetic was rerun on the crossing runs that the old state window
+voided. No binding row failed at those corners on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -112,31 +171,106 @@ short ngspice decks, which are not kept in the project.
      - Fix
      - Test or run
    * - C1
-     - OA1's phase margin at x64 followed the passives and the bias current. With ss
-       transistors, low-corner passives, -40 C and 1.62 V it was 51.3 deg, and at ff_cold it was
-       57.4 deg.
-     - blocks pm_oa1 at a crossing
-     - Miller capacitor of 10 units instead of 8 and a nulling resistor of 2.1 kohm instead of
-       1.66 kohm.
-     - ``loop`` at every corner (74.9 deg worst, ff_cold, x64) and ``make crossings``
-       (69.7 deg at ss_cold_passives_low), recorded in ``doc/crossings.md``.
+     - OA1's x64 margin is least where the bias runs highest. At ss, 1.62 V, 85 C with low-corner
+       passives hb_bias gives 15.8 uA and the loop had 61.6 deg on the schematic, about 56 deg
+       with plausible drawn parasitics, while the state window voided every bench there.
+     - blocks pm_oa1 once drawn
+     - That point is the fifth sign-off corner, ss_hot_passives_low, and the state window follows
+       the design current (F2). The nulling resistor was lengthened from 2.1 to 2.6 kohm, which
+       gives 71.3 deg on the schematic and the op-amp alone 66.1 deg there
+       (``doc/notes/opamp-fifth-corner-compensation.md``). The core is drawn with ``first`` and
+       ``mirror`` near 100 fF of wiring each.
+     - ``loop`` at ss_hot_passives_low on the extracted op-amp (68.1 deg at x64, full sign-off
+       run) and ``unity`` of ``signoff/hb_opamp.toml`` there (64.0 deg, extracted).
    * - C2
-     - hb_bias gives 15.4 to 15.8 uA when heat meets low-corner resistors, outside the state
-       check's window, so every bench there is void.
-     - blocks the crossing runs
-     - None yet. hb_bias must be flattened over temperature and resistor corner. The row
-       ``crossings`` of ``signoff/pending`` holds it.
-     - ``make crossings`` at ff_hot_low_supply and ss_hot_passives_low.
-   * - C3
-     - The dcgain bench printed the headroom of the tail and its cascode only, at +full scale,
-       while the folding sinks are the tightest devices of the new op-amp.
-     - coverage
-     - The bench prints the least vds - vdsat over all 16 signal-path devices of each op-amp at
-       both ends of the sweep (``benches/lib/headroom.inc``, typed out by its generator).
-     - ``dcgain`` at ss_cold (58.5 mV), and ``tests/test_bench_decks.py``, which holds one
-       device in triode.
+     - The degeneration resistors were sized "for flicker", but the kit models no flicker noise
+       in res_high_po (its rbody_1overf is 0), so the 12 nV figure and the sizing reasons rested
+       on noise that is not simulated.
+     - the stretch figure and the sizing reasons
+     - xrl1 and xrl2 widened to 2.85 um at the same 5.47 kohm (l 46.8). The cell's comments, the
+       noise notes and the README say that the noise figure holds the resistors' thermal noise
+       only.
+     - ``make noise-shares`` at tt (``doc/schematic-listings.md``), whose listing gives each
+       resistor's thermal share.
 
-Checked and found sound by the reviewer: the headroom of every saturated device at the four
-sign-off corners and four crossings, OA1's and OA2's output ranges and currents, OA2's and the
-buffer's margins, the start-up of the op-amp's own bias chain after a 10 us ramp at every corner,
-the noise, the power sum, the mismatch figures and the benches' parameter handling.
+The minor findings were repaired as follows. hb_bias's comment now gives n Ut ln 8 across its
+resistor (71 mV at tt) and the measured spread from 8.5 to 15.8 uA. The x8 lead capacitor has its
+top plate on t8l and its bottom plate on v1, which changes no simulated figure because the kit's
+MIM model has no bottom-plate capacitance. The ladder's pfet switch halves were dropped, and noise,
+loop, ac and dcgain at tt and ss_hot in both ranges moved by under 0.1 deg and 0.1%. The mismatch
+bench takes its common-mode and loaded-gain differences across the two operating-point plots at
+full precision (``tests/test_bench_decks.py``, a common-mode gain of 2e-8 that six digits would
+read as zero). hb_refbuf's comment on its mirror now says that the pair drains match only at the
+low supply (7 mV apart at ss_cold, 70 mV at tt, 166 mV at ff_cold).
+
+Review of the plan for the drawn core and the model
+---------------------------------------------------
+
+The plan's layout and model sections, the fifth corner and the work that follows them were read
+against the sign-off command's documented behaviour, with two validation runs of scratch
+configurations, two small ngspice decks and a timing of a toy real-number model in both
+simulators. No project simulation was run in this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Once hb_opamp is extracted its devices are renumbered, so the headroom lines of the dcgain
+       deck and the per-device noise listing would read no device and void every run.
+     - blocks gain_error
+     - The saturation listing and the noise shares are benches of their own (``headroom`` and
+       ``noise_shares`` in ``benches/listings.toml``), run on the schematic by ``make headroom``,
+       ``make noise-shares`` and ``make crossings``. No sign-off configuration includes them.
+     - The full sign-off run gives ``dcgain`` a value at every corner with the layout key set
+       (0.144% worst, extracted). Listings in ``doc/schematic-listings.md``.
+   * - P2
+     - The op-amp's own configuration could not borrow the channel's bench file, list hb_bias
+       without its layout, or bias the op-amp from an ideal source.
+     - blocks pm_unity
+     - ``signoff/hb_opamp.toml`` includes only its locked file, lists hb_opamp with layout and
+       schematic, and has its own bench ``benches/unity.sp``, which includes hb_bias and loads its
+       two other outputs with diode-connected pfets. ``.ci/run`` runs ``make layout`` and then both
+       configurations.
+     - ``signoff run signoff/hb_opamp.toml``: DRC, LVS, extraction and pm_unity at five corners
+       (64.0 deg worst), SIGNOFF PASS.
+   * - P3
+     - Compensation, noise sizing and drawing were ordered so that the core would likely be
+       drawn twice, and the stated reason for the bias was wrong. GBW follows gm over Cc, and the
+       kit moves 1/R and the MIM together, so ss_hot_passives_low is the fastest corner and
+       ss_cold the slowest.
+     - costs a redraw
+     - The compensation was set first on the schematic for the design targets (C1), the noise
+       attempt was judged against them and not kept (``doc/notes/opamp-noise-attempt-1.md``), and
+       the core was drawn after both. hb_bias's comment and the state window state the measured
+       spread.
+     - ``loop`` at ss_hot_passives_low (71.3 deg) and ``ac`` at ss_cold (97.5 kHz at x64), both
+       on the schematic before drawing.
+   * - P4
+     - A source column taken from the sign-off's values.csv would call every figure schematic,
+       because that file marks a row schematic whenever any cell of its bench is undrawn.
+     - the source of every figure
+     - ``tools/results.py`` takes each figure's source from the cells.spice of the run that made
+       it, where signoff marks each cell that Magic extracted. The README's table is its output.
+     - ``tests/test_results.py``: one row of each source, worst values in both orders, and a
+       missing or foreign cell listing that must fail.
+   * - P5
+     - A forward time step set by the model's fastest node is unstable, and a stable one makes a
+       5 ms THD record about 8 minutes a corner in Icarus.
+     - CI time
+     - The model discretises each linear state exactly or by the bilinear transform at 5 to 10 ns
+       and folds the sub-nanosecond nodes into algebraic relations. The model is not built yet.
+     - Stands in ``signoff/pending`` (``hydrobridge:spec:model_bw_x64``) until the model bench is
+       timed at tt.
+
+The minor findings of this review that bear on the drawn core were taken up: xrl1 and xrl2 use
+the kit's 2.85 um width, the pair's dummies have drain, gate and source on ``common`` so that LVS
+drops them, the tail and its cascode have their own n-well on vdd apart from the pair's, and the
+planted crossed diagonal wires xin1b's gate to inn, which changes the wiring. The findings on the
+model (a fit from port-driven AC and DC, the bandwidth error printed as a magnitude, the model's
+response to the compensation fault as a command fault) come with the model.

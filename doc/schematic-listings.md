@@ -49,4 +49,4 @@ Each entry is a density at 10 kHz referred to vinp - vinn, in nV/rtHz, with the 
 | ff_hot_low_supply (crossing) | x8 | 17.43 | 9.37 | 9.37 | 11.32 | 0.17 | 0.05 |
 | ff_hot_low_supply (crossing) | x64 | 14.11 | 9.37 | 9.37 | 4.83 | 0.20 | 0.04 |
 
-At x64 the two op-amps give most of the noise, and the eight input-pair halves (xin1a, xin1b, xin2a and xin2b of each) are the largest devices, 3.32 nV/rtHz each at tt. At x8 the ladder's share is the largest, because each sense tap sits behind about seven units of the string (56 in parallel with 8, 3.5 kohm), against about one unit at x64.
+At x64 the two op-amps give most of the noise, and the eight input-pair halves (xin1a, xin1b, xin2a and xin2b of each) are the largest devices, 3.32 nV/rtHz each at tt. At x8 the ladder's share is the largest, because each sense tap sits behind about seven units of the string (56 in parallel with 8, 3.5 kohm), against about one unit at x64. The resistors' shares hold their thermal noise only, because the kit models no flicker noise in res_high_po.

@@ -68,3 +68,7 @@ The planted fault tests/faults/crossed_diagonal.patch wires the gate of xin1b to
 | xrcp extracted at 198.81 um | a five-segment snake extracts differently from a three-segment one | at most three segments |
 | 3920 ct.2 violations (mcon spacing) | mcon painted on the straight resistors' ends overlapped the generator's own contacts | mcon and metal1 added only on snake ends, which the generator leaves without metal |
 | met4.2 and met4.5b violations with an odd unit count | a single row of MIM units has no plate stubs beyond the array, so the drawn stubs stopped 0.1 to 0.4 um short of the plates | the drawn stubs reach 1 um into the array |
+
+## Limits of this cut
+
+Each matched group is surrounded by the abutted guard rings of its own devices, which share their sides. No separate ring is drawn round a whole group. The resistors' p-tap rings have no metal of their own and reach vss through the substrate and the nfet rings. Every net runs through one channel between the two rows, so the high-impedance nodes carry about 100 fF of wiring (`first` 94 fF, `mirror` 101 fF) and each fold 230 fF. The margins above include them.

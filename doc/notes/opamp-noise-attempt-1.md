@@ -2,7 +2,7 @@
 
 ## Failure
 
-The channel's input-referred noise at 10 kHz, x64, at tt was 13.19 nV/rtHz on the schematic, against the stretch row's 12. The noise bench's device listing put 8.78 nV/rtHz on each op-amp and 4.43 on the ladder. Inside one op-amp the input pair gave 6.6 nV/rtHz (thermal and flicker about equal), the folding sinks 3.6, the mirror loads 2.9, the sinks' degeneration resistors 2.8 and the loads' 1.6.
+The channel's input-referred noise at 10 kHz, x64, at tt was 13.19 nV/rtHz on the schematic, against the stretch row's 12. The noise bench's device listing put 8.78 nV/rtHz on each op-amp and 4.43 on the ladder. Inside one op-amp the input pair gave 6.6 nV/rtHz (thermal and flicker about equal), the folding sinks 3.6, the mirror loads 2.9, the sinks' degeneration resistors 2.8 and the loads' 1.6. The resistors' shares are their thermal noise only, because the kit models no flicker noise in res_high_po.
 
 ## Attempt
 
