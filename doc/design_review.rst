@@ -26,8 +26,9 @@ calculation from the kit's model cards, with no simulation.
      - blocks noise_x64
      - Input pair of 1000 um2 or more a side, mirror L of 15 um or more in strong inversion, budget
        rebuilt device by device.
-     - ``noise`` at every corner. Its post script prints each block's share at the input
-       (``share_oa1_nv`` and the like) and the eight largest devices.
+     - ``noise`` at every corner on the extracted op-amp, and ``make noise-shares`` on the
+       schematic, whose post script prints each block's share at the input (``share_oa1_nv`` and
+       the like) and the eight largest devices (``doc/schematic-listings.md``).
    * - R2
      - The x8 tap pole was budgeted with a small input capacitance. About 2.5 pF on fb1 behind
        3.5 kohm and the switch costs OA1 about 30 deg at x8, ff_cold.
@@ -91,8 +92,9 @@ calculation from the kit's model cards, with no simulation.
      - costs a margin
      - Input pair's n-well on its common source, tail and cascode near Vgs - Vth of 0.08 V with a
        tracking cascode bias.
-     - ``dcgain`` at ss_cold, printing the least vds - vdsat of each op-amp's signal-path
-       devices, the tail and its cascode among them, at both ends of full scale.
+     - ``make headroom`` at ss_cold on the schematic, printing the least vds - vdsat of each
+       op-amp's signal-path devices, the tail and its cascode among them, at both ends of full
+       scale (58.5 mV, ``doc/schematic-listings.md``).
    * - R11
      - A stray ref term in the first channel equation.
      - cosmetic
