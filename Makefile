@@ -48,7 +48,7 @@ gmid: setup
 	cd build/char && ngspice -b gmid.sp > gmid.log 2>&1
 	python3 char/gmid_table.py build/char/gmid.out
 
-# device listings on the schematic, kept out of every sign-off configuration; results go in doc/schematic-listings.md
+# device listings on the schematic, which no row of the sign-off names; results go in doc/schematic-listings.md
 # each run's lines are kept in build/listings/BENCH.log, and the target fails when a run fails or prints an Error line
 CORNERS := tt ss_cold ss_hot ff_cold ss_hot_passives_low
 LISTING = mkdir -p build/listings && rm -f build/listings/$(1).log && status=0 && \
@@ -61,10 +61,10 @@ LISTING = mkdir -p build/listings && rm -f build/listings/$(1).log && status=0 &
 	test $$status = 0 && ! grep -q Error build/listings/$(1).log
 
 headroom: cells
-	@$(call LISTING,headroom,listings/channel.toml,listings)
+	@$(call LISTING,headroom,$(CONFIG),hydrobridge)
 
 noise-shares: cells
-	@$(call LISTING,noise_shares,listings/channel.toml,listings)
+	@$(call LISTING,noise_shares,$(CONFIG),hydrobridge)
 
 # the op-amp core, drawn by its Magic script; the script stops before writing when it fails,
 # and the old GDS goes first so that a stale drawing never passes for a new one
@@ -88,7 +88,7 @@ crossings: cells
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner --at g64=0,1; \
 	done; \
 	for bench in $(LISTED); do \
-	  signoff sim listings/crossings.toml $$bench --corner $$corner --at g64=0,1 --schematic; \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner --at g64=0,1 --schematic; \
 	done; done 2>&1 | tee build/crossings/crossings.log
 
 pending:

@@ -227,8 +227,8 @@ simulators. No project simulation was run in this review.
        deck and the per-device noise listing would read no device and void every run.
      - blocks gain_error
      - The saturation listing and the noise shares are benches of their own (``headroom`` and
-       ``noise_shares`` in ``benches/listings.toml``), run on the schematic by ``make headroom``,
-       ``make noise-shares`` and ``make crossings``. No sign-off configuration includes them.
+       ``noise_shares``), run on the schematic by ``make headroom``, ``make noise-shares`` and
+       ``make crossings``. No row names them, so ``signoff run`` never runs them.
      - The full sign-off run gives ``dcgain`` a value at every corner with the layout key set
        (0.144% worst, extracted). Listings in ``doc/schematic-listings.md``.
    * - P2

@@ -112,6 +112,6 @@ Every bench checks the bias currents, ref and the start-up branch after its anal
 
 `signoff/hb_opamp.toml` also runs Magic DRC, netgen LVS and the extraction of the drawn core. Each configuration has planted faults, patches applied to a copy that must fail a check: a disconnected start-up branch fails startup, a strap across the nulling resistor (in the layout script and the schematic, so that LVS still matches) fails pm_oa1, and one crossed diagonal of the cross-quad fails LVS.
 
-Two more benches read the op-amps' devices by schematic name, which an extracted op-amp does not keep, so they run on the schematic only, by `make headroom` and `make noise-shares`, and no sign-off configuration includes them. headroom gives the least vds - vdsat of each op-amp's signal-path devices at both ends of full scale, and noise_shares the noise of each block and device at 10 kHz. Their last figures are in `doc/schematic-listings.md`.
+Two more benches read the op-amps' devices by schematic name, which an extracted op-amp does not keep, so they run on the schematic only, by `make headroom` and `make noise-shares`, and no row names them, so `signoff run` never runs them. headroom gives the least vds - vdsat of each op-amp's signal-path devices at both ends of full scale, and noise_shares the noise of each block and device at 10 kHz. Their last figures are in `doc/schematic-listings.md`.
 
 The project's own tests in `tests/` cover the measurement code that the benches and tools run after ngspice: the loop-gain arithmetic on two-pole loops of known phase margin and its command line, the noise shares, the benches' own arithmetic on an ideal stand-in channel, the state check against a dead and a runaway reference, and the results table's worst values and sources.

@@ -1,6 +1,6 @@
 # Corner crossings
 
-The sign-off corners pair slow transistors with high-corner passives and fast transistors with low-corner passives, and ss_hot_passives_low, once a crossing, is now the fifth sign-off corner. `make crossings` runs every bench of the channel once more at the three crossings that remain, in both ranges, with the schematic listings of `doc/schematic-listings.md` beside them. It uses `crossings/crossings.toml` and `listings/crossings.toml` with `signoff sim`, so it judges nothing. Both configurations list no layout, so every figure below is from the schematic. Mismatch runs the nominal sample only.
+The sign-off corners pair slow transistors with high-corner passives and fast transistors with low-corner passives, and ss_hot_passives_low, once a crossing, is now the fifth sign-off corner. `make crossings` runs every bench of the channel once more at the three crossings that remain, in both ranges, with the schematic listings of `doc/schematic-listings.md` beside them. It uses `crossings/crossings.toml` with `signoff sim`, so it judges nothing. That configuration lists no layout, so every figure below is from the schematic. Mismatch runs the nominal sample only.
 
 | Crossing | Process | vdd | Temperature | Passives |
 |---|---|---|---|---|

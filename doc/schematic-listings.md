@@ -1,6 +1,6 @@
 # Schematic listings
 
-Two benches read hb_opamp's devices by their schematic names: the headroom of each op-amp's signal-path devices and the noise share of each block and device. An extracted op-amp renumbers its devices, so these benches run on the schematic only and no sign-off configuration includes them. They are listed in `benches/listings.toml`, which only `listings/channel.toml` (the sign-off corners) and `listings/crossings.toml` (the crossings) include, and they always run with `--schematic`. `signoff run` never runs them.
+Two benches read hb_opamp's devices by their schematic names: the headroom of each op-amp's signal-path devices and the noise share of each block and device. An extracted op-amp renumbers its devices, so these benches run on the schematic only, always with `--schematic`. They are listed in `benches/benches.toml` with the others, but no row of the specification names them, so `signoff run` never runs them.
 
 | Bench | Deck | Figures |
 |---|---|---|
@@ -11,7 +11,7 @@ Two benches read hb_opamp's devices by their schematic names: the headroom of ea
 
 ## Headroom
 
-Full scale is 40 mV at x8 and 4 mV at x64. Each entry is the lesser of the two ends of full scale, in mV. The figures below are from the schematic, by `make headroom` for the sign-off corners and by the two benches' commands of `make crossings` (`signoff sim listings/crossings.toml headroom --corner C --at g64=0,1 --schematic`) for the crossings.
+Full scale is 40 mV at x8 and 4 mV at x64. Each entry is the lesser of the two ends of full scale, in mV. The figures below are from the schematic, by `make headroom` for the sign-off corners and by the two benches' commands of `make crossings` (`signoff sim crossings/crossings.toml headroom --corner C --at g64=0,1 --schematic`) for the crossings.
 
 | Corner | Bias current | OA1, x8 | OA2, x8 | OA1, x64 | OA2, x64 |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ Every signal-path device stays in saturation over full scale. The least margin i
 
 ## Noise shares
 
-Each entry is a density at 10 kHz referred to vinp - vinn, in nV/rtHz, with the bridge noiseless. The shares add in power to the total. The figures are from the schematic, by `make noise-shares` for the sign-off corners and by `signoff sim listings/crossings.toml noise_shares --corner C --at g64=0,1 --schematic` for the crossings.
+Each entry is a density at 10 kHz referred to vinp - vinn, in nV/rtHz, with the bridge noiseless. The shares add in power to the total. The figures are from the schematic, by `make noise-shares` for the sign-off corners and by `signoff sim crossings/crossings.toml noise_shares --corner C --at g64=0,1 --schematic` for the crossings.
 
 | Corner | Range | Total | OA1 | OA2 | Ladder | Bias | Buffer |
 |---|---|---|---|---|---|---|---|
