@@ -114,4 +114,4 @@ Every bench checks the bias currents, ref and the start-up branch after its anal
 
 Two more benches read the op-amps' devices by schematic name, which an extracted op-amp does not keep, so they run on the schematic only, by `make headroom` and `make noise-shares`, and no row names them, so `signoff run` never runs them. headroom gives the least vds - vdsat of each op-amp's signal-path devices at both ends of full scale, and noise_shares the noise of each block and device at 10 kHz. Their last figures are in `doc/schematic-listings.md`.
 
-The project's own tests in `tests/` cover the measurement code that the benches and tools run after ngspice: the loop-gain arithmetic on two-pole loops of known phase margin and its command line, the noise shares, the benches' own arithmetic on an ideal stand-in channel, the state check against a dead and a runaway reference, and the results table's worst values and sources.
+The project's own tests in `tests/` cover the measurement code that the benches and tools run after ngspice: the loop-gain arithmetic on two-pole loops of known phase margin and its command line, the noise shares, the benches' own arithmetic on an ideal stand-in channel, the state check against a dead and a runaway reference and its replica of the bias resistor against hb_bias's own, and the results table's worst values and sources.
