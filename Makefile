@@ -2,7 +2,7 @@
 CONFIG := signoff/hydrobridge.toml
 CORNER ?= tt
 
-.PHONY: all setup cells main test signoff results bench pending gmid headroom noise-shares crossings clean
+.PHONY: all setup cells main test signoff results datasheet bench pending gmid headroom noise-shares crossings clean model model-check
 
 all: cells
 
@@ -38,6 +38,11 @@ signoff: cells layout
 results:
 	python3 tools/results.py hydrobridge
 	python3 tools/results.py hb_opamp
+
+# datasheet and its plots from the last runs of both configurations, which it does not start
+datasheet: setup
+	python3 tools/datasheet.py doc/datasheet.md
+	python3 tools/plots.py doc
 
 # gm/Id curves of the kit at tt, 25 C, |vds| 0.6 V, which the first-cut sizes came from
 gmid: setup
@@ -90,6 +95,25 @@ crossings: cells
 	for bench in $(LISTED); do \
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner --at g64=0,1 --schematic; \
 	done; done 2>&1 | tee build/crossings/crossings.log
+
+# the behavioural model (doc/model.md) in both simulators; the model's parameters are plusargs at run time
+MODEL_BUILD ?= build/model
+MODEL_SOURCES := model/hb_model_pkg.sv model/hb_opamp_model.sv model/hb_ladder_model.sv model/hb_refbuf_model.sv \
+	model/hb_channel_model.sv model/hb_model_tb.sv
+
+model: $(MODEL_BUILD)/verilator/Vhb_model_tb $(MODEL_BUILD)/icarus/hb_model_tb.vvp
+
+$(MODEL_BUILD)/verilator/Vhb_model_tb: $(MODEL_SOURCES)
+	mkdir -p $(MODEL_BUILD)/verilator
+	verilator --binary -j 2 --top-module hb_model_tb -Mdir $(MODEL_BUILD)/verilator -o Vhb_model_tb $(MODEL_SOURCES)
+
+# the model's x64 bandwidth at tt from a fresh model bench run, against the specification's 80 kHz
+model-check: cells layout
+	python3 model/check_bandwidth.py
+
+$(MODEL_BUILD)/icarus/hb_model_tb.vvp: $(MODEL_SOURCES)
+	mkdir -p $(MODEL_BUILD)/icarus
+	iverilog -g2012 -s hb_model_tb -o $@ $(MODEL_SOURCES)
 
 pending:
 	@cat signoff/pending

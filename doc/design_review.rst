@@ -265,10 +265,11 @@ simulators. No project simulation was run in this review.
      - A forward time step set by the model's fastest node is unstable, and a stable one makes a
        5 ms THD record about 8 minutes a corner in Icarus.
      - CI time
-     - The model discretises each linear state exactly or by the bilinear transform at 5 to 10 ns
-       and folds the sub-nanosecond nodes into algebraic relations. The model is not built yet.
-     - Stands in ``signoff/pending`` (``hydrobridge:spec:model_bw_x64``) until the model bench is
-       timed at tt.
+     - The model discretises each linear state by the bilinear transform at 5 ns, the lead
+       capacitor exactly, and folds net ``zero`` and the taps behind their switches into algebraic
+       relations. The step records run in both simulators and the THD record in Verilator only.
+     - ``model`` at tt takes about 50 s on one core; its ``minutes`` is 5. The compensation
+       fault's own command runs at tt only.
 
 The minor findings of this review that bear on the drawn core were taken up: xrl1 and xrl2 use
 the kit's 2.85 um width, the pair's dummies have drain, gate and source on ``common`` so that LVS
@@ -276,3 +277,74 @@ drops them, the tail and its cascode have their own n-well on vdd apart from the
 planted crossed diagonal wires xin1b's gate to inn, which changes the wiring. The findings on the
 model (a fit from port-driven AC and DC, the bandwidth error printed as a magnitude, the model's
 response to the compensation fault as a command fault) come with the model.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The layout script, the extracted netlist that the channel simulates and the model's equations
+were read before the model's figures were taken as final. The review ran the model bench's data
+through its own fit analysis, rebuilt the model with a debug print and with steps of 2.5 and
+1.25 ns, solved the eigenvalues of the model's OA1 loop, and ran three ngspice decks of its own:
+the channel's AC at several DC inputs, fixed-width against generic res_high_po, and the unity bench
+without the plate coupling. It did not rebuild the layout or rerun DRC and LVS, and did not
+quantify layout gradients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The x8 THD record of the model diverged at ss_hot_passives_low after 166 us, so the model
+       bench printed neither model row at that corner. The output stage's curve had been read on
+       the x64 load line, and its extrapolation turned the stage's slope into a gm2 so low that
+       the nulling zero crossed into the right half plane (poles at +0.42 +- j10 MHz with E' at
+       -10). The transistors stay at -101 dBc there.
+     - high
+     - The curve is read on the channel's x8 load line, and the output stage is relinearised
+       whenever its slope moves by 1% (``doc/notes/model-output-stage.md``).
+     - ``model`` at ss_hot_passives_low in every sign-off run. ``tests/test_model_equations.py``
+       runs a curve ten times steeper than the rough one in both simulators against the
+       equations' bandwidth.
+   * - D2
+     - The mirror pole was fitted to v(mirror) normalised at 100 Hz, off its plateau, and up to
+       100 MHz, which gave 66 MHz against about 20 MHz. The fit then missed the open-loop gain by
+       35 to 42% near 20 MHz, and ``fit_err_pct`` gated nothing.
+     - medium
+     - Normalised to the 10 to 100 kHz plateau and fitted from 1 to 20 MHz. The bench fails when
+       the fitted open-loop gain misses the transistors' by more than 10% below 10 MHz
+       (``doc/notes/model-characterisation.md``).
+     - ``tests/test_model_fit.py`` on synthetic responses with an off-plateau level at 100 Hz;
+       ``model`` prints ``oa1_fit_err_pct`` and ``oa2_fit_err_pct`` at every corner.
+   * - D3
+     - Magic's extraction with the kit's tech file counts metal4 over metal3 across the Miller
+       array, 808 fF from ``zero`` to ``out``, though the capm plates shield it. The extracted
+       margins read about 2 deg high: pm_unity at ss_hot_passives_low is 63.95 deg as extracted and
+       61.97 deg without it.
+     - medium
+     - The sign-off's extraction can't be changed by the project, so a ``tool:`` row in
+       ``signoff/pending`` records it, and ``tools/miller_plates.py`` reruns the unity bench at
+       ss_hot_passives_low with the coupling taken out. Every margin row keeps more than 6 deg
+       over its limit.
+     - ``tests/test_miller_plates.py`` (61.97 deg against 55).
+   * - D4
+     - The model's description put its half-step exchange at 4.5 deg of OA1's phase at a 5 MHz
+       crossover. The loop bench gives 10 to 13 MHz, so the delay costs 9 to 12 deg.
+     - low
+     - ``doc/model.md`` gives the loop bench's crossover and says that the model's OA1 loop is
+       not a measure of the transistors' margin, which the loop bench judges.
+     - None needed beyond the text; ``loop`` judges pm_oa1 on the transistors.
+
+Checked and found sound in this review: the cross-quad's centroid and the A B B A groups, the
+device totals of the extraction against the schematic, the MIM plates' port order, the channel's
+DC start solution, the ladder's Thevenin load and lead-capacitor step, and the bench's load
+currents and reference. Not checked: the n-well of the input pair on ``common``, whose capacitance
+to the substrate seems to be missing from the extraction.
+
+Apart from the review, the x8 bandwidth of the first fitted model was 10 to 17% low because the
+op-amps' input capacitance, charged through the sense tap and the bridge, was left out. The model
+has it now (``doc/notes/model-x8-bandwidth.md``).

@@ -96,3 +96,14 @@ def test_foreign_listing_fails(tmp_path):
     limits = make_run(tmp_path, [("pm_oa1", "tt g64=1", 80.5)], {("loop", "tt_g64_1"): "garbage\n"})
     with pytest.raises(results.ResultsError, match="not a cell listing"):
         results.table(tmp_path, limits, "hydrobridge")
+
+
+def test_model_row_is_the_models(tmp_path):
+    # the model bench's folder lists hb_opamp as extracted, since it characterises the drawn core,
+    # but its figures are the model's
+    limits = make_run(tmp_path, [("model_bw_x64", "tt", 1.1), ("model_bw_x64", "ss_cold", 2.7)], {
+        ("model", "tt"): EXTRACTED,
+        ("model", "ss_cold"): EXTRACTED,
+    })
+    line = row_line(results.table(tmp_path, limits, "hydrobridge"), "model_bw_x64")
+    assert "2.7 %" in line and "| ss_cold |" in line and "| model |" in line

@@ -6,7 +6,8 @@ Run from the project's root after `signoff run signoff/NAME.toml`: python3 tools
 The worst value of each row comes from the run's spec/values.csv. Its source comes from the
 cells.spice of the run folder that gave that value, where signoff marks every cell that Magic
 extracted (`* CELL, extracted by Magic`). values.csv's own netlist column is not used, because it
-reads schematic whenever any cell of a bench has no layout.
+reads schematic whenever any cell of a bench has no layout. A figure named model.* is the
+behavioural model's, whatever its run folder's cells.
 """
 
 import csv
@@ -92,8 +93,9 @@ def table(run_root, limits_path, config):
         where, value = worst(row, entries)
         folder = run_folder(run_root, bench, where)
         run = f"`signoff run signoff/{config}.toml`, {folder.relative_to(run_root)}"
+        source = "model" if row["figure"].startswith("model.") else source_of(folder)
         lines.append(f"| {name} | {limit_text(row)} {row.get('unit', '')} | {value:.4g} {row.get('unit', '')} "
-                     f"| {where} | {source_of(folder)} | {run} |")
+                     f"| {where} | {source} | {run} |")
     return "\n".join(lines)
 
 

@@ -47,7 +47,7 @@ Each leaf is one hand-written SPICE subcircuit in `cells/`, except `cells/hb_lad
 
 ## Results
 
-Every figure is the worst over the five sign-off corners, tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ss_hot_passives_low (1.62 V, 85 C, low-corner passives), in both ranges where the row applies. The table is the output of `make results` after the two full runs of `make signoff`. Its source column is read from the cells.spice of the run that gave the figure, and "extracted hb_opamp" means that both op-amps of the channel were simulated from the netlist that Magic extracted from the drawn core, with hb_bias, hb_ladder and hb_refbuf on their schematics. The run column names the run folder under build/signoff/hydrobridge/ or build/signoff/hb_opamp/.
+Every figure is the worst over the five sign-off corners, tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ss_hot_passives_low (1.62 V, 85 C, low-corner passives), in both ranges where the row applies. The table is the output of `make results` after the two full runs of `make signoff`. Its source column is read from the cells.spice of the run that gave the figure, and "extracted hb_opamp" means that both op-amps of the channel were simulated from the netlist that Magic extracted from the drawn core, with hb_bias, hb_ladder and hb_refbuf on their schematics. "model" marks the behavioural model's figures (model.*), whose blocks were characterised in the same run. The run column names the run folder under build/signoff/hydrobridge/ or build/signoff/hb_opamp/.
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -64,9 +64,9 @@ Every figure is the worst over the five sign-off corners, tt (1.8 V, 25 C), ss_c
 | function_tt | 3 max % | 0.08889 % | tt g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/tt_g64_1 |
 | function | 3 max % | 0.1447 % | ss_hot_passives_low g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/ss_hot_passives_low_g64_1 |
 | startup | 20 max us | 10.19 us | ss_cold | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/startup/ss_cold |
-| model_bw_x64 | 10 max % | not measured | | | |
+| model_bw_x64 | 10 max % | 1.229 % | ss_hot_passives_low | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_hot_passives_low |
 | noise_x64_typ (stretch) | 12 max nV/rtHz | 13.19 nV/rtHz | tt g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/noise/tt_g64_1 |
-| thd_x8 (stretch) | -60 max dBc | not measured | | | |
+| thd_x8 (stretch) | -60 max dBc | -97.49 dBc | ss_hot_passives_low | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_hot_passives_low |
 
 The op-amp's own configuration judges the drawn core alone, as a unity-gain follower into 3 pF at the bridge's 0.5 V common mode:
 
@@ -74,13 +74,21 @@ The op-amp's own configuration judges the drawn core alone, as a unity-gain foll
 |---|---|---|---|---|---|
 | pm_unity | 55 min deg | 63.95 deg | ss_hot_passives_low | extracted hb_opamp | `signoff run signoff/hb_opamp.toml`, spec/unity/ss_hot_passives_low |
 
-The typical x64 noise, 13.19 nV/rtHz on the extracted op-amp, is also 13.19 nV/rtHz on the schematic (`make noise-shares`, `doc/schematic-listings.md`). It misses the 12 nV/rtHz stretch row. One attempt is recorded (`doc/notes/opamp-noise-attempt-1.md`), and the row stays open until three have been made. The noise figures hold the thermal noise of the res_high_po resistors only, because the kit models no flicker noise in res_high_po. The model rows are not built, and the x64 bandwidth of the model stands in `signoff/pending` with every other open item, which CI prints.
+The typical x64 noise, 13.19 nV/rtHz on the extracted op-amp, is also 13.19 nV/rtHz on the schematic (`make noise-shares`, `doc/schematic-listings.md`). It misses the 12 nV/rtHz stretch row. One attempt is recorded (`doc/notes/opamp-noise-attempt-1.md`), and the row stays open in `signoff/pending`, which CI prints, until three have been made. The noise figures hold the thermal noise of the res_high_po resistors only, because the kit models no flicker noise in res_high_po.
+
+The datasheet, `doc/datasheet.md`, gives every row with its typical and worst figure, source and run, the model's figures beside the transistors' at each corner, and the plots of the frequency response, the x64 noise density and the model's THD spectrum. `make datasheet` writes it and its plots from the last runs of both configurations.
 
 `make crossings` runs every bench once more, on the schematic, at the three crossings of the corners that the sign-off leaves out. Every bench reports there and every figure meets its row (`doc/crossings.md`).
 
+## Behavioural model
+
+The model in `model/` is the channel in real-number SystemVerilog, one module a block (`hb_opamp_model`, `hb_ladder_model`, `hb_refbuf_model`) and `hb_channel_model` above them, run by `hb_model_tb` in Verilator and in Icarus Verilog (`make model`). Each op-amp is its characterised gm1, R1, Cc with its nulling resistor, gm2, R2 and load, input capacitance and mirror pole, the output stage's transfer curve as a table, and its input noise en^2 = enw^2 (1 + fc/f). Every state is stepped at 5 ns by the bilinear transform. `doc/model.md` gives the equations and what is left out.
+
+No parameter is committed. The command bench `model` characterises hb_opamp (extracted), hb_bias, hb_ladder and hb_refbuf at each corner of every sign-off run, runs the transistor channel's response and noise beside it, and then the model. At the five corners the model's x64 bandwidth lies within 0.95 to 1.23% of the transistors', its x8 bandwidth within 2.0 to 3.7%, its x64 noise at 10 kHz 1.6 to 3.6% below, and Verilator and Icarus give the same bandwidths. The THD of a 1 Vpp, 1 kHz output at x8 is -97.5 dBc at worst (`signoff run signoff/hydrobridge.toml`, spec/model/CORNER, every figure in the datasheet).
+
 ## Use
 
-The project needs the `signoff` command of this machine, ngspice 45, Magic and netgen, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy and pytest, and make. `make layout-png` also needs the klayout module of `$PYTHON_EXE`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list.
+The project needs the `signoff` command of this machine, ngspice 45, Magic and netgen, Verilator 5 and Icarus Verilog 13, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and make. `make layout-png` also needs the klayout module of `$PYTHON_EXE`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list.
 
 On a fresh machine, the main job draws the op-amp core and runs the 1 kHz full-scale bridge transient through the whole channel at typical, on the extracted op-amp, and prints the gain of both ranges:
 
@@ -108,10 +116,13 @@ Every bench checks the bias currents, ref and the start-up branch after its anal
 | power | hydrobridge | transient from a supply ramp, idle current | p_mw |
 | tran | hydrobridge | 1 kHz full-scale bridge signal | gain_err_pct |
 | startup | hydrobridge | 10 us supply ramp from 0 V | t_ref_us |
+| model | hydrobridge | command: characterises the blocks at the corner, runs the transistor channel's x64 and x8 response and x64 noise, then the behavioural model in Verilator and Icarus Verilog | bw64_err_pct, thd_x8_dbc, and the model's figures beside the transistors' |
 | unity | hb_opamp | Tian loop gain of hb_opamp alone as a unity follower into 3 pF, biased by hb_bias, whose two other outputs sink into diodes | pm_deg, ugf_mhz |
 
-`signoff/hb_opamp.toml` also runs Magic DRC, netgen LVS and the extraction of the drawn core. Each configuration has planted faults, patches applied to a copy that must fail a check: a disconnected start-up branch fails startup, a strap across the nulling resistor (in the layout script and the schematic, so that LVS still matches) fails pm_oa1, and one crossed diagonal of the cross-quad fails LVS.
+`signoff/hb_opamp.toml` also runs Magic DRC, netgen LVS and the extraction of the drawn core. Each configuration has planted faults, patches applied to a copy that must fail a check: a disconnected start-up branch fails startup, a strap across the nulling resistor (in the layout script and the schematic, so that LVS still matches) fails pm_oa1, and one crossed diagonal of the cross-quad fails LVS. A Miller array of 30 units instead of 10, again in both, fails bw_x64, and the same patch makes `make model-check` report that the model's x64 bandwidth at tt fell below 80 kHz, so the model follows the drawn circuit.
+
+The sign-off's extraction counts the metal4 over metal3 coupling across the Miller array (808 fF from zero to out), which the capm plates shield in silicon, so the extracted margins read about 2 deg high. `tools/miller_plates.py` reruns the unity bench at ss_hot_passives_low without it (61.97 deg against 55), and `signoff/pending` records the item.
 
 Two more benches read the op-amps' devices by schematic name, which an extracted op-amp does not keep, so they run on the schematic only, by `make headroom` and `make noise-shares`, and no row names them, so `signoff run` never runs them. headroom gives the least vds - vdsat of each op-amp's signal-path devices at both ends of full scale, and noise_shares the noise of each block and device at 10 kHz. Their last figures are in `doc/schematic-listings.md`.
 
-The project's own tests in `tests/` cover the measurement code that the benches and tools run after ngspice: the loop-gain arithmetic on two-pole loops of known phase margin and its command line, the noise shares, the benches' own arithmetic on an ideal stand-in channel, the state check against a dead and a runaway reference and its replica of the bias resistor against hb_bias's own, and the results table's worst values and sources.
+The project's own tests in `tests/` cover the measurement code that the benches and tools run after ngspice: the loop-gain arithmetic on two-pole loops of known phase margin and its command line, the noise shares, the benches' own arithmetic on an ideal stand-in channel, the state check against a dead and a runaway reference and its replica of the bias resistor against hb_bias's own, and the results table's worst values and sources. For the model they cover the fits on synthetic responses of known parameters, the step and THD analysis on signals of known bandwidth and harmonics, the model in both simulators against its own equations solved in the frequency domain, and the datasheet's and plots' scripts with one figure of each source and missing files that must fail.
