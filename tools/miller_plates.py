@@ -7,6 +7,7 @@ of the sign-off's unity run at ss_hot_passives_low, its lowest margin, is simula
 coupling taken out of the extracted netlist. Run from the project's root after `make layout`.
 """
 
+import os
 import re
 import shutil
 import subprocess
@@ -21,8 +22,8 @@ LIMIT_DEG = 55.0
 
 
 def margin(folder, output):
-    result = subprocess.run(["python3", "benches/lib/loopgain.py", "--single", "unity"], capture_output=True, text=True,
-                            env={"SIGNOFF_DIR": str(folder.resolve()), "PATH": "/usr/bin:/bin:/usr/local/bin"})
+    result = subprocess.run([sys.executable, "benches/lib/loopgain.py", "--single", "unity"], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(folder.resolve())})
     found = re.findall(r"^pm_deg = (\S+)$", result.stdout, re.MULTILINE)
     if result.returncode != 0 or len(found) != 1:
         sys.exit(f"Error: loopgain.py on {folder} gave no single margin: {(result.stdout + result.stderr)[-300:]}")
