@@ -84,7 +84,7 @@ The datasheet, `doc/datasheet.md`, gives every row with its typical and worst fi
 
 The model in `model/` is the channel in real-number SystemVerilog, one module a block (`hb_opamp_model`, `hb_ladder_model`, `hb_refbuf_model`) and `hb_channel_model` above them, run by `hb_model_tb` in Verilator and in Icarus Verilog (`make model`). Each op-amp is its characterised gm1, R1, Cc with its nulling resistor, gm2, R2 and load, input capacitance and mirror pole, the output stage's transfer curve as a table, and its input noise en^2 = enw^2 (1 + fc/f). Every state is stepped at 5 ns by the bilinear transform. `doc/model.md` gives the equations and what is left out.
 
-No parameter is committed. The command bench `model` characterises hb_opamp (extracted), hb_bias, hb_ladder and hb_refbuf at each corner of every sign-off run, runs the transistor channel's response and noise beside it, and then the model. At the five corners the model's x64 bandwidth lies within 0.95 to 1.23% of the transistors', its x8 bandwidth within 2.0 to 3.7%, its x64 noise at 10 kHz 1.6 to 3.6% below, and Verilator and Icarus give the same bandwidths. The THD of a 1 Vpp, 1 kHz output at x8 is -97.5 dBc at worst (`signoff run signoff/hydrobridge.toml`, spec/model/CORNER, every figure in the datasheet).
+No parameter is committed. The command bench `model` characterises hb_opamp (extracted), hb_bias, hb_ladder and hb_refbuf at each corner of every sign-off run, runs the transistor channel's response and noise beside it, and then the model. At the five corners the model's x64 bandwidth lies within 0.95 to 1.23% of the transistor channel's (extracted hb_opamp), its x8 bandwidth within 2.0 to 3.7%, its x64 noise at 10 kHz 1.6 to 3.6% below, and Verilator and Icarus give the same bandwidths. The THD of a 1 Vpp, 1 kHz output at x8 is -97.5 dBc at worst (`signoff run signoff/hydrobridge.toml`, spec/model/CORNER, every figure in the datasheet).
 
 ## Use
 
