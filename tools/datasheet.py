@@ -10,7 +10,6 @@ import json
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import results
@@ -179,11 +178,7 @@ def characteristics(run_root, limits_path, config):
 
 
 def corners_table(limits_path):
-    try:
-        with open(limits_path, "rb") as handle:
-            corners = tomllib.load(handle).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ResultsError(f"{limits_path}: {error}") from None
+    corners = results.load_limits(limits_path).get("corner", [])
     if not corners:
         raise ResultsError(f"{limits_path}: no [[corner]] entries")
     lines = ["| Corner | Process | Supply | Temperature | Passives |", "|---|---|---|---|---|"]

@@ -23,12 +23,16 @@ class ResultsError(Exception):
     pass
 
 
-def load_rows(limits_path):
+def load_limits(limits_path):
     try:
         with open(limits_path, "rb") as handle:
-            rows = tomllib.load(handle).get("spec", [])
+            return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ResultsError(f"{limits_path}: {error}") from None
+
+
+def load_rows(limits_path):
+    rows = load_limits(limits_path).get("spec", [])
     if not rows:
         raise ResultsError(f"{limits_path}: no [[spec]] rows")
     return rows
