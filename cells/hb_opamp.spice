@@ -1,4 +1,4 @@
-.subckt hb_opamp inp inn out ibias vdd vss
+.subckt hb_opamp inp inn out ibias ph1 ph1b ph2 ph2b vdd vss
 
 * bias diode and the mirror into the nfet reference, gm/id 14.6, l 2 to hold the mirror ratios
 xdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=3 ad=23.2 as=23.2 pd=161.16 ps=161.16
@@ -6,7 +6,7 @@ xnsrc vcn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=3 ad=23.2 as=23
 
 * nfet reference, one sink unit at gm/id 11 with the same 0.25 v degeneration
 * xrcn lifts the folding cascode gate 0.22 v above vbn, which sets the sink vds
-xrcn vcn vbn vss sky130_fd_pr__res_high_po w=0.69 l=40
+xrcn vcn vbn vss sky130_fd_pr__res_high_po w=0.69 l=44
 xnref vbn vbn sref vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xrsref sref vss vss sky130_fd_pr__res_high_po w=0.69 l=45
 
@@ -27,46 +27,71 @@ xrscp scp vss vss sky130_fd_pr__res_high_po w=0.69 l=180
 xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1680 l=2 nf=42 ad=243.6 as=243.6 pd=1692.18 ps=1692.18
 xcasc common vpc tail vdd sky130_fd_pr__pfet_01v8_lvt w=1680 l=2 nf=42 ad=243.6 as=243.6 pd=1692.18 ps=1692.18
 
+* input chopper, straight in phase 1 and crossed in phase 2
+* 46 ohm at tt and 73 at ss_cold, small for its charge, which the tap resistance turns into offset
+xsi1 gp1 ph1 inp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsi2 gp2 ph1 inn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsi3 gp2 ph2 inp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsi4 gp1 ph2 inn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
 * input pair, gm/id 13, 0.98 mS a side, 1560 um2 a side for flicker
 * n-well on the common source
-xin1a fold1 inp common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
-xin1b fold1 inp common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
-xin2a fold2 inn common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
-xin2b fold2 inn common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
+xin1a fold1 gp1 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
+xin1b fold1 gp1 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
+xin2a fold2 gp2 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
+xin2b fold2 gp2 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
 
-* folding sinks, 8.8 units, 101 uA at gm/id 10.8
-* l 8 and 2.5k of degeneration cut the sinks' own flicker at the folds; the kit models no flicker in
+* folding sinks, 10.8 units, 125 uA: the pair's 75 uA and 50 uA for the cascode
+* l 8 and 2k of degeneration cut the sinks' own flicker at the folds; the kit models no flicker in
 * res_high_po, so the resistors add their thermal noise only
-xsink1 fold1 vbn ns1 vss sky130_fd_pr__nfet_01v8 w=211.2 l=8 nf=6 ad=30.624 as=30.624 pd=212.94 ps=212.94
-xsink2 fold2 vbn ns2 vss sky130_fd_pr__nfet_01v8 w=211.2 l=8 nf=6 ad=30.624 as=30.624 pd=212.94 ps=212.94
-xrs1 ns1 vss vss sky130_fd_pr__res_high_po w=5.73 l=42.4
-xrs2 ns2 vss vss sky130_fd_pr__res_high_po w=5.73 l=42.4
+xsink1 fold1 vbn ns1 vss sky130_fd_pr__nfet_01v8 w=260 l=8 nf=10 ad=37.7 as=37.7 pd=262.9 ps=262.9
+xsink2 fold2 vbn ns2 vss sky130_fd_pr__nfet_01v8 w=260 l=8 nf=10 ad=37.7 as=37.7 pd=262.9 ps=262.9
+xrs1 ns1 vss vss sky130_fd_pr__res_high_po w=5.73 l=34
+xrs2 ns2 vss vss sky130_fd_pr__res_high_po w=5.73 l=34
 
-* folding cascodes, gm/id 18 at 26 uA
-xcn1 first vcn fold1 vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xcn2 mirror vcn fold2 vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* fold chopper, between the fold nodes and the cascode sources
+* 16 ohm at tt, 51 at ss 85 c with low-corner passives, under 5% of the cascodes' 1/gm at every corner
+xsf1 fold1 ph1 cs1 vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=4 ad=10.44 as=10.44 pd=73.16 ps=73.16
+xsf2 fold2 ph1 cs2 vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=4 ad=10.44 as=10.44 pd=73.16 ps=73.16
+xsf3 fold1 ph2 cs2 vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=4 ad=10.44 as=10.44 pd=73.16 ps=73.16
+xsf4 fold2 ph2 cs1 vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=4 ad=10.44 as=10.44 pd=73.16 ps=73.16
 
-* pfet cascode mirror, load gm/id 9, cascode gm/id 17
-* 5.5k source degeneration cuts the loads' own flicker, so the loads can stay short and keep the mirror doublet above the crossover
+* folding cascodes, 400 um2 at 50 uA
+* they sit outside the choppers, so their flicker reaches the input times g_fold/gm1, which the
+* operating point puts at 1/101 at tt and 1/86 at ss 85 c with low-corner passives
+xcn1 first vcn cs1 vss sky130_fd_pr__nfet_01v8 w=160 l=2.5 nf=8 ad=23.2 as=23.2 pd=162.32 ps=162.32
+xcn2 mirror vcn cs2 vss sky130_fd_pr__nfet_01v8 w=160 l=2.5 nf=8 ad=23.2 as=23.2 pd=162.32 ps=162.32
+
+* pfet cascode mirror at 50 uA a side
+* 2.9k of source degeneration cuts the loads' flicker in the continuous mode, and the wide loads
+* lift the mirror node for the folding cascode at ss 85 c
 * the resistors add thermal noise only, since the kit models no flicker in res_high_po
-xrl1 vdd ls1 vss sky130_fd_pr__res_high_po w=2.85 l=46.8
-xrl2 vdd ls2 vss sky130_fd_pr__res_high_po w=2.85 l=46.8
-xld1 lc1 mirror ls1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xld2 lc2 mirror ls2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xcp1 mirror vcp lc1 vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=8 ad=46.4 as=46.4 pd=322.32 ps=322.32
-xcp2 first vcp lc2 vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=8 ad=46.4 as=46.4 pd=322.32 ps=322.32
+xrl1 vdd ls1 vss sky130_fd_pr__res_high_po w=2.85 l=24
+xrl2 vdd ls2 vss sky130_fd_pr__res_high_po w=2.85 l=24
+xld1 md1 mirror ls1 vdd sky130_fd_pr__pfet_01v8_lvt w=92 l=1 nf=4 ad=13.34 as=13.34 pd=93.16 ps=93.16
+xld2 md2 mirror ls2 vdd sky130_fd_pr__pfet_01v8_lvt w=92 l=1 nf=4 ad=13.34 as=13.34 pd=93.16 ps=93.16
 
-* second stage, 100 uA, load 8 units
+* mirror chopper, pfet because its nodes sit at 1.1 to 1.6 v
+xsm1 md1 ph1b lc1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsm2 md2 ph1b lc2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsm3 md1 ph2b lc2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsm4 md2 ph2b lc1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* mirror cascodes, wide so that their own flicker stays near 1.8 nV at 1 hz
+xcp1 mirror vcp lc1 vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=12 ad=69.6 as=69.6 pd=483.48 ps=483.48
+xcp2 first vcp lc2 vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=12 ad=69.6 as=69.6 pd=483.48 ps=483.48
+
+* second stage, 125 uA, load 10 units
 * xdrive runs at gm/id 8.7 so its gate, the folded output, sits near 0.8 v with room for the folding cascode
-xdrive out first vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=2 nf=24 ad=139.2 as=139.2 pd=966.96 ps=966.96
+xdrive out first vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=2 nf=30 ad=174 as=174 pd=1208.7 ps=1208.7
 
-* miller compensation, 18 pF and 2.6k nulling
+* miller compensation, 11 units of 1.8 pF and 2.1k nulling
 * sized for oa1 at x64, a near-unity follower, when the bias runs high with low-corner passives
 * gm2 is close to gm1, so without xrzero the right-half-plane zero lands at the crossover
-* 2.6k against 1/gm2 of 1.15k puts the zero about 6 MHz into the left half plane at tt, and its lead
+* 2.1k against 1/gm2 puts the zero into the left half plane, and its lead
 * holds the margin at ss, 85 c with low-corner passives, where the loop crosses highest
-xrzero first zero vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrzero first zero vss sky130_fd_pr__res_high_po w=1.41 l=8
 xcc1 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -77,5 +102,6 @@ xcc7 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc8 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc9 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc10 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc11 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends hb_opamp

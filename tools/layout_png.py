@@ -5,7 +5,7 @@ from klayout import lay
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/hb_opamp.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/hb_opamp_layout.png"
-width = 1000
+width = 800
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
