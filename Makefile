@@ -2,7 +2,8 @@
 CONFIG := signoff/hydrobridge.toml
 CORNER ?= tt
 
-.PHONY: all setup cells main test signoff results datasheet bench pending gmid headroom noise-shares crossings clean model model-check
+.PHONY: all setup cells main test signoff results datasheet bench pending gmid headroom noise-shares crossings clean model model-check \
+	range-change chop-zero-x8 signoff-rc
 
 all: cells
 
@@ -20,23 +21,24 @@ cells: setup
 	cmp build/headroom.inc benches/lib/headroom.inc || { echo "Error: benches/lib/headroom.inc differs from its generator's output"; exit 1; }
 
 # 1 kHz bridge transient through the whole channel at typical, both ranges
-main: cells layout
+main: cells netlist
 	signoff sim $(CONFIG) tran --corner tt
 
 # one bench at one corner while designing: make bench BENCH=loop CORNER=ss_cold
-bench: cells layout
+bench: cells netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: cells
 	python3 -m pytest -q tests
 
-signoff: cells layout
+signoff: cells netlist
 	signoff run signoff/hydrobridge.toml
 	signoff run signoff/hb_opamp.toml
 
 # results tables of the last sign-off runs, each figure with its source and run
 results:
 	python3 tools/results.py hydrobridge
+	python3 tools/results.py hydrobridge chop
 	python3 tools/results.py hb_opamp
 
 # datasheet and its plots from the last runs of both configurations, which it does not start
@@ -53,6 +55,11 @@ gmid: setup
 	cd build/char && ngspice -b gmid.sp > gmid.log 2>&1
 	python3 char/gmid_table.py build/char/gmid.out
 
+# a run kept in build/records/NAME.log, failing when the run fails or prints an Error line
+COMMA := ,
+RECORD = mkdir -p build/records && status=0 && { $(2) > build/records/$(1).log 2>&1 || status=1; } && \
+	cat build/records/$(1).log && test $$status = 0 && ! grep -q Error build/records/$(1).log
+
 # device listings on the schematic, which no row of the sign-off names; results go in doc/schematic-listings.md
 # each run's lines are kept in build/listings/BENCH.log, and the target fails when a run fails or prints an Error line
 CORNERS := tt ss_cold ss_hot ff_cold ss_hot_passives_low
@@ -65,6 +72,14 @@ LISTING = mkdir -p build/listings && rm -f build/listings/$(1).log && status=0 &
 	done; cat build/listings/$(1).log; \
 	test $$status = 0 && ! grep -q Error build/listings/$(1).log
 
+# range change under a 1 kHz signal at ss_cold in both directions, on the extracted op-amp
+range-change: cells netlist
+	@$(call RECORD,range_change,signoff sim $(CONFIG) range_change --corner ss_cold --at g64=0$(COMMA)1 --out build/signoff/range_change)
+
+# the chopped offset at x8 over the 30 mismatch samples, which CI leaves to this target
+chop-zero-x8: cells netlist
+	@$(call RECORD,chop_zero_x8,signoff sim $(CONFIG) chop_zero --corner tt --at g64=0 --samples 30 --out build/signoff/chop_zero_x8)
+
 headroom: cells
 	@$(call LISTING,headroom,$(CONFIG),hydrobridge)
 
@@ -73,12 +88,24 @@ noise-shares: cells
 
 # the op-amp core, drawn by its Magic script; the script stops before writing when it fails,
 # and the old GDS goes first so that a stale drawing never passes for a new one
-.PHONY: layout layout-png
+.PHONY: layout netlist layout-png
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/hb_opamp.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hb_opamp.tcl > build/layout/hb_opamp.log 2>&1
 	test -s build/layout/hb_opamp.gds || { tail -5 build/layout/hb_opamp.log; exit 1; }
+
+# the channel's netlist of the core: Magic's capacitance-only extraction with its fingers merged
+netlist: layout
+	mkdir -p build/extracted
+	rm -f build/extracted/hb_opamp_merged.spice
+	signoff extract $(CONFIG) -D parasitics=c -D extracted= hb_opamp --to build/extracted/magic > build/layout/extract.log 2>&1 || { tail -5 build/layout/extract.log; exit 1; }
+	python3 tools/merge_fingers.py build/extracted/magic/hb_opamp.spice > build/extracted/hb_opamp_merged.spice
+
+# the whole channel configuration on Magic's extraction with wire resistance, unmerged, outside CI
+# because it takes several CPU-hours; its log is kept in build/records/signoff_rc.log
+signoff-rc: cells netlist
+	@$(call RECORD,signoff_rc,signoff run $(CONFIG) -D parasitics=rc -D extracted= --out build/signoff/hydrobridge_rc)
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/hb_opamp.gds doc/hb_opamp_layout.png
@@ -108,7 +135,7 @@ $(MODEL_BUILD)/verilator/Vhb_model_tb: $(MODEL_SOURCES)
 	verilator --binary -j 2 --top-module hb_model_tb -Mdir $(MODEL_BUILD)/verilator -o Vhb_model_tb $(MODEL_SOURCES)
 
 # the model's x64 bandwidth at tt from a fresh model bench run, against the specification's 80 kHz
-model-check: cells layout
+model-check: cells netlist
 	python3 model/check_bandwidth.py
 
 $(MODEL_BUILD)/icarus/hb_model_tb.vvp: $(MODEL_SOURCES)

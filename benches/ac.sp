@@ -1,7 +1,10 @@
 hydrobridge-amp -3 dB bandwidth through the bridge
 .include ../cells/hb_top.spice
 .include lib/bridge.inc
-xdut vinp vinn vout ref g64 vdd 0 hb_top
+
+* klu, which solves the large sparse matrix of the rc-extracted op-amps several times faster
+.option klu
+xdut vinp vinn vout ref g64 chop clk vdd 0 hb_top
 .param acd=1
 
 .control

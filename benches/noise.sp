@@ -1,7 +1,7 @@
 hydrobridge-amp input-referred noise at 10 kHz
 .include ../cells/hb_top.spice
 .include lib/bridge.inc
-xdut vinp vinn vout ref g64 vdd 0 hb_top
+xdut vinp vinn vout ref g64 chop clk vdd 0 hb_top
 
 .control
 set num_threads=1

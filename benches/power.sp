@@ -1,8 +1,9 @@
 hydrobridge-amp idle supply power from a transient
 .include ../cells/hb_top.spice
 .include lib/bridge.inc
-xdut vinp vinn vout ref g64 vdd 0 hb_top
+xdut vinp vinn vout ref g64 chop clk vdd 0 hb_top
 .include lib/state_save.inc
+
 .save vdd#branch
 
 .control

@@ -1,7 +1,8 @@
 hydrobridge-amp reference start-up from a 10 us supply ramp
 .include ../cells/hb_top.spice
 .include lib/bridge.inc
-xdut vinp vinn vout ref g64 vdd 0 hb_top
+
+xdut vinp vinn vout ref g64 chop clk vdd 0 hb_top
 
 * the reference current is oa1's bias, taken at the bias block's output
 .control

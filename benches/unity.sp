@@ -2,10 +2,14 @@ hydrobridge-amp op-amp alone as a unity-gain follower driving 3 pF
 .include ../cells/hb_bias.spice
 .include lib/bias_design.inc
 
+* klu, which solves the large sparse matrix of the rc-extracted op-amps several times faster
+.option klu
+
 * the op-amp with the bias block, whose two other outputs sink into diodes like the op-amp's own
 .subckt unity_fixture inp inn out vdd vss
 xbias vdd vss ib_amp ib_spare1 ib_spare2 hb_bias
-xamp inp inn out ib_amp vdd vss hb_opamp
+* continuous mode, phases tied for phase 1
+xamp inp inn out ib_amp vdd vss vss vdd vdd vss hb_opamp
 xspare1 ib_spare1 ib_spare1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=3 ad=23.2 as=23.2 pd=161.16 ps=161.16
 xspare2 ib_spare2 ib_spare2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=3 ad=23.2 as=23.2 pd=161.16 ps=161.16
 .ends unity_fixture

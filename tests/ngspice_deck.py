@@ -46,7 +46,7 @@ def bench(name, bias=None, top=None, params=""):
         body = body.replace(f".include {ROOT / 'cells' / 'hb_top.spice'}", f".include {top}")
         cells = []
     else:
-        cells = [ROOT / "cells" / f"{cell}.spice" for cell in ("hb_opamp", "hb_ladder", "hb_refbuf")]
+        cells = [ROOT / "cells" / f"{cell}.spice" for cell in ("hb_opamp", "hb_ladder", "hb_refbuf", "hb_clkgen")]
         cells.append(bias or ROOT / "cells" / "hb_bias.spice")
     head = [f"{lines[0]}", f".lib {kit} tt", ".temp 25", ".param vdd=1.8"] + [f".include {path}" for path in cells]
     body = re.sub(r"(?m)^\.end\s*$", params + "\n.end", body)

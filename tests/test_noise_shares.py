@@ -68,3 +68,22 @@ def test_garbled_line_fails(tmp_path):
 def test_zero_spectrum_fails(tmp_path):
     with pytest.raises(noise_shares.MeasureError):
         noise_shares.read_listing(write(tmp_path, inoise=0.0))
+
+
+def test_sweep_gives_one_dict_a_frequency(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("fchop_hz = 1e6\nfrequency = (  1.0e+00\t1.0e+04\t)\ninoise_spectrum = (  2.0e-09\t1.0e-09\t)\n"
+                    "onoise_spectrum = (  1.28e-07\t6.4e-08\t)\n")
+    points = noise_shares.read_sweep(str(path))
+    assert [point["frequency"] for point in points] == [1.0, 1e4]
+    assert points[1]["onoise_spectrum"] == 6.4e-08 and points[1]["fchop_hz"] == 1e6
+    with pytest.raises(noise_shares.MeasureError):
+        noise_shares.read_listing(str(path))
+
+
+def test_sweep_of_unequal_vectors_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("frequency = (  1.0e+00\t1.0e+04\t)\ninoise_spectrum = (  2.0e-09\t1.0e-09\t3.0e-09\t)\n"
+                    "onoise_spectrum = (  1.28e-07\t6.4e-08\t)\n")
+    with pytest.raises(noise_shares.MeasureError):
+        noise_shares.read_sweep(str(path))

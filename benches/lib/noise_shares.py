@@ -17,26 +17,45 @@ class MeasureError(Exception):
     pass
 
 
-def read_listing(path):
+def read_sweep(path):
+    """One dict a frequency from a listing printed with print line, where a swept vector reads name = ( v1 v2 ... ).
+
+    Vectors of one value (frequency-independent lets) apply to every point.
+    """
     try:
         text = open(path).read()
     except OSError as error:
         raise MeasureError(str(error)) from None
-    values = {}
+    vectors = {}
     for line in text.splitlines():
         if not line.strip():
             continue
-        match = re.fullmatch(r"\s*(\S+) = (\S+)\s*", line)
+        match = re.fullmatch(r"\s*(\S+) = (\S+|\(\s*(?:\S+\s+)*\))\s*", line)
         if not match:
             raise MeasureError(f"{path}: unreadable line {line!r}")
+        words = match[2].strip("()").split()
         try:
-            values[match[1]] = float(match[2])
+            vectors[match[1]] = [float(word) for word in words]
         except ValueError:
             raise MeasureError(f"{path}: {match[1]} is not a number") from None
+        if not words:
+            raise MeasureError(f"{path}: {match[1]} is empty")
+    lengths = {len(values) for values in vectors.values()} - {1}
+    if len(lengths) > 1:
+        raise MeasureError(f"{path}: vectors of {sorted(lengths)} points")
+    points = [{name: values[index] if len(values) > 1 else values[0] for name, values in vectors.items()}
+              for index in range(lengths.pop() if lengths else 1)]
     for name in ("onoise_spectrum", "inoise_spectrum"):
-        if not values.get(name, 0) > 0:
+        if not all(point.get(name, 0) > 0 for point in points):
             raise MeasureError(f"{path}: no positive {name}")
-    return values
+    return points
+
+
+def read_listing(path):
+    points = read_sweep(path)
+    if len(points) != 1:
+        raise MeasureError(f"{path}: {len(points)} frequencies where one was expected")
+    return points[0]
 
 
 def device_totals(values):
@@ -44,7 +63,7 @@ def device_totals(values):
     devices = {name[len("onoise_"):]: value for name, value in values.items()
                if re.match(r"onoise[._]", name) and name != "onoise_spectrum"}
     return {device: value for device, value in devices.items()
-            if not any(device.startswith(other) and device[len(other)] in "._" for other in devices if other != device)}
+            if not any(device[:index] in devices for index, mark in enumerate(device) if mark in "._")}
 
 
 def block_of(device):

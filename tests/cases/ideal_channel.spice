@@ -1,7 +1,7 @@
 * ideal stand-in for hb_top with known figures, for the tests of the benches' own arithmetic
 * gain 7.92 at x8 (1% low) and 63.04 at x64 (1.5% low), 0.5 mV input offset, common-mode gain 0.01,
 * oa1's loaded gain 1e4, ref 10 mV below vdd/2, 1.07 mA from vdd (1 mA in rload, 70 uA in the stand-in devices)
-.subckt hb_top vinp vinn vout ref g64 vdd vss
+.subckt hb_top vinp vinn vout ref g64 chop clk vdd vss
 xbias vdd vss hb_bias_standin
 xoa1 vdd vss hb_opamp_standin
 xoa2 vdd vss hb_opamp_standin
