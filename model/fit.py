@@ -2,7 +2,8 @@
 
 The op-amp fit uses only what the ports and the probed nets give: with the input at vd = 1 in AC,
 the nulling resistor's current is ic = s Cc (v(zero) - v(out)), and the node equations of
-doc/model.md are linear in the unknowns.
+doc/model.md are linear in the unknowns but for the two poles of the fold and the mirror, which are
+found by a search over one frequency.
 """
 
 import math
@@ -53,65 +54,149 @@ def least_squares(columns, target):
     return result
 
 
-def mirror_pole(frequency, mirror, plateau=(1e4, 1e5), low=1e6, high=20e6):
-    """Pole of the mirror path from v(mirror): m(f)/m0 = 1/(1 + j f/fm), with m0 the mid-band level.
+def mirror_pole(frequency, mirror, fold=math.inf, plateau=(1e4, 1e5), low=1e6, high=20e6):
+    """Pole of the mirror path from v(mirror): m(f)/m0 = 1/((1 + j f/ff)(1 + j f/fm)), with m0 the mid-band level.
 
-    The level is the median over the plateau, where the mirror node is flat, and the fit runs from
-    low to high, about twice OA1's unity-gain frequency, above which the folding nodes' poles add
-    their own phase.
+    The mirror node sees the fold node's pole ff as well as its own, so the fold's lag is divided out
+    first. The level is the median over the plateau, where the mirror node is flat, and the fit runs
+    from low to high, about twice OA1's unity-gain frequency. The level read straight off the plateau
+    carries the two poles' own lag into fm, so that lag is divided out and the fit repeated twice.
     """
     flat = (frequency >= plateau[0]) & (frequency <= plateau[1])
     band = (frequency >= low) & (frequency <= high)
     if numpy.count_nonzero(flat) < 3 or numpy.count_nonzero(band) < 3:
         raise FitError("the AC sweep does not cover the mirror fit's plateau and band")
-    level = numpy.median(mirror[flat].real) + 1j * numpy.median(mirror[flat].imag)
-    excess = level / mirror[band] - 1
-    # excess = j f/fm, fitted in both parts
-    inverse = float(numpy.sum(frequency[band] * excess.imag) / numpy.sum(frequency[band] ** 2))
-    if not inverse > 0:
-        raise FitError("v(mirror) does not lag within the fit band")
+    inverse = 0.0
+    for _ in range(3):
+        lifted = mirror[flat] * (1 + 1j * frequency[flat] / fold) * (1 + 1j * frequency[flat] * inverse)
+        level = numpy.median(lifted.real) + 1j * numpy.median(lifted.imag)
+        excess = level / (mirror[band] * (1 + 1j * frequency[band] / fold)) - 1
+        # excess = j f/fm, fitted in both parts
+        inverse = float(numpy.sum(frequency[band] * excess.imag) / numpy.sum(frequency[band] ** 2))
+        if not inverse > 0:
+            raise FitError("v(mirror) does not lag within the fit band")
     return 1 / inverse
 
 
-def opamp(runs, low=1e3, high=20e6):
-    """gm1, r1, c1, cc, rz, gm2, r2, c2, fm of the op-amp from open-loop AC runs at vd = 1.
+def bias_coupling(frequency, bias, out, low=1e5, high=20e6):
+    """kb and fb of v(ibias)/v(out) = kb (j f/fb)/(1 + j f/fb), the bias port seen from the output.
 
-    runs is a list of (cload, frequency, first, zero, out, mirror), one for each known load
-    capacitance on out. A load on the output node can't be told from the node's own capacitance,
-    so two runs with unequal loads are what fix the admittance scale.
+    The output load's gate-drain capacitance couples out onto the bias port, whose own conductance
+    lets it back over fb. Fitted as v(out)/v(ibias) = 1/kb + (fb/kb)/(j f).
+    """
+    frequency, bias, out = numpy.asarray(frequency), numpy.asarray(bias), numpy.asarray(out)
+    if not numpy.all(numpy.isfinite(bias) & (bias != 0)):
+        raise FitError("v(ibias) is zero or not finite")
+    band = (frequency >= low) & (frequency <= high)
+    if numpy.count_nonzero(band) < 5:
+        raise FitError("fewer than 5 frequencies in the bias port's fit band")
+    ratio = out[band] / bias[band]
+    inverse, corner = least_squares([numpy.ones(numpy.count_nonzero(band)), 1 / (1j * frequency[band])], ratio)
+    if not (inverse > 0 and corner > 0):
+        raise FitError(f"v(ibias)/v(out) gives 1/kb = {inverse:.4g} and fb/kb = {corner:.4g}")
+    return 1 / inverse, corner / inverse
+
+
+def fold_drive(s, ff, fm):
+    """The pair's current reaching the first node, per gm1 vd: half through the fold alone, half through the mirror too."""
+    fold = 1 / (1 + s / (2 * math.pi * ff))
+    return fold * (1 + 1 / (1 + s / (2 * math.pi * fm))) / 2
+
+
+def first_node(rows, ff, fm):
+    """gm1, g1, c1 and the relative residual of the first node's equation for the poles ff and fm."""
+    drives, firsts, slopes, currents = [], [], [], []
+    for s, v1, ic in rows:
+        drives.append(fold_drive(s, ff, fm))
+        firsts.append(v1)
+        slopes.append(s * v1)
+        currents.append(ic)
+    columns = [numpy.concatenate(drives), numpy.concatenate(firsts), numpy.concatenate(slopes)]
+    ic = numpy.concatenate(currents)
+    result = least_squares(columns, -ic)
+    residual = sum(x * column for x, column in zip(result, columns)) + ic
+    return result, float(numpy.linalg.norm(residual / numpy.abs(ic)))
+
+
+def fold_and_mirror(rows, frequency, mirror, points=61, span=100.0):
+    """ff and fm that best fit the first node, fm following from v(mirror) for each trial ff.
+
+    v(mirror) holds both poles and can't tell them apart, but the first node can: half its drive
+    passes the fold alone. The trial ff runs from just above the mirror node's lumped pole to span
+    times it, on a grid and then by golden section around the grid's best point. A best point at the
+    top of the range means a fold pole that the data can't see, which the model takes as it is.
+    """
+    lumped = mirror_pole(frequency, mirror)
+
+    def cost(log_ff):
+        ff = math.exp(log_ff)
+        try:
+            fm = mirror_pole(frequency, mirror, ff)
+        except FitError:
+            return math.inf
+        return first_node(rows, ff, fm)[1]
+
+    grid = numpy.linspace(math.log(1.02 * lumped), math.log(span * lumped), points)
+    costs = [cost(x) for x in grid]
+    best = int(numpy.argmin(costs))
+    if not math.isfinite(costs[best]):
+        raise FitError("no fold pole leaves the mirror a lag of its own")
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, points - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    left, right = high - ratio * (high - low), low + ratio * (high - low)
+    cost_left, cost_right = cost(left), cost(right)
+    while high - low > 1e-6:
+        if cost_left <= cost_right:
+            high, right, cost_right = right, left, cost_left
+            left = high - ratio * (high - low)
+            cost_left = cost(left)
+        else:
+            low, left, cost_left = left, right, cost_right
+            right = low + ratio * (high - low)
+            cost_right = cost(right)
+    ff = math.exp((low + high) / 2)
+    return ff, mirror_pole(frequency, mirror, ff)
+
+
+def opamp(runs, low=1e3, high=20e6):
+    """The op-amp's small-signal parameters from open-loop AC runs at vd = 1.
+
+    runs is a list of (cload, frequency, first, zero, out, mirror, bias), one for each known load
+    capacitance on out, bias being v(ibias). A load on the output node can't be told from the node's
+    own capacitance, so two runs with unequal loads are what fix the admittance scale. Returns gm1,
+    r1, c1, cc, rz, gm2, r2, c2, gml, kb, fb, ff and fm.
     """
     if len({run[0] for run in runs}) < 2:
         raise FitError("the op-amp fit needs runs at two unequal load capacitances")
-    fm = mirror_pole(runs[0][1], runs[0][5])
-    columns, targets, rows = [[], [], [], []], [], []
-    for cload, frequency, first, zero, out, mirror in runs:
+    columns, targets, rows, biases, outs, frequencies = [[], [], [], [], []], [], [], [], [], []
+    for cload, frequency, first, zero, out, mirror, bias in runs:
         band = (frequency >= low) & (frequency <= high)
         if numpy.count_nonzero(band) < 10:
             raise FitError("fewer than 10 frequencies in the fit band")
         s = 2j * math.pi * frequency[band]
-        v1, vz, vo = first[band], zero[band], out[band]
-        # output node: gm2 v1 + g2 vo + c2 s vo - cc s (vz - vo) = -s cload vo
-        for column, values in zip(columns, [v1, vo, s * vo, -s * (vz - vo)]):
+        v1, vz, vo, vb = first[band], zero[band], out[band], bias[band]
+        # output node: gm2 v1 + g2 vo + c2 s vo - cc s (vz - vo) + gml vb = -s cload vo
+        for column, values in zip(columns, [v1, vo, s * vo, -s * (vz - vo), vb]):
             column.append(values)
         targets.append(-s * cload * vo)
         rows.append((s, v1, vz, vo))
-    gm2, g2, c2, cc = least_squares([numpy.concatenate(column) for column in columns], numpy.concatenate(targets))
+        frequencies.append(frequency)
+        biases.append(bias)
+        outs.append(out)
+    kb, fb = bias_coupling(numpy.concatenate(frequencies), numpy.concatenate(biases), numpy.concatenate(outs))
+    gm2, g2, c2, cc, gml = least_squares([numpy.concatenate(column) for column in columns], numpy.concatenate(targets))
 
-    # nulling resistor and first node over the same runs
-    currents, drops, drives, firsts, slopes = [], [], [], [], []
-    for s, v1, vz, vo in rows:
-        ic = s * cc * (vz - vo)
-        currents.append(ic)
-        drops.append(v1 - vz)
-        # first node: (gm1/2)(1 + 1/(1 + s/wm)) + g1 v1 + c1 s v1 = -ic
-        drives.append((1 + 1 / (1 + s / (2 * math.pi * fm))) / 2)
-        firsts.append(v1)
-        slopes.append(s * v1)
-    ic = numpy.concatenate(currents)
-    rz = float(numpy.real(numpy.sum(numpy.conj(ic) * numpy.concatenate(drops)) / numpy.sum(numpy.abs(ic) ** 2)))
-    gm1, g1, c1 = least_squares([numpy.concatenate(drives), numpy.concatenate(firsts), numpy.concatenate(slopes)], -ic)
+    # nulling resistor, then the first node with the fold and mirror poles
+    ic = [s * cc * (vz - vo) for s, v1, vz, vo in rows]
+    current = numpy.concatenate(ic)
+    drop = numpy.concatenate([v1 - vz for s, v1, vz, vo in rows])
+    rz = float(numpy.real(numpy.sum(numpy.conj(current) * drop) / numpy.sum(numpy.abs(current) ** 2)))
+    first_rows = [(s, v1, current_k) for (s, v1, vz, vo), current_k in zip(rows, ic)]
+    ff, fm = fold_and_mirror(first_rows, runs[0][1], runs[0][5])
+    (gm1, g1, c1), _ = first_node(first_rows, ff, fm)
 
-    values = dict(gm1=gm1, r1=1 / g1, c1=c1, cc=cc, rz=rz, gm2=gm2, r2=1 / g2, c2=c2, fm=fm)
+    values = dict(gm1=gm1, r1=1 / g1, c1=c1, cc=cc, rz=rz, gm2=gm2, r2=1 / g2, c2=c2, gml=gml, kb=kb, fb=fb,
+                  ff=ff, fm=fm)
     for name, value in values.items():
         if not value > 0:
             raise FitError(f"fitted {name} = {value:.4g} is not positive")
@@ -140,10 +225,13 @@ def opamp_gain(values, frequency, cload):
     gm1, g1, c1 = values["gm1"], 1 / values["r1"], values["c1"]
     gm2, g2, c2 = values["gm2"], 1 / values["r2"], values["c2"]
     yc = 1 / (values["rz"] + 1 / (s * values["cc"]))
-    drive = gm1 * (1 + 1 / (1 + s / (2 * math.pi * values["fm"]))) / 2
-    # [g1 + s c1 + yc, -yc; gm2 - yc, g2 + s (c2 + cload) + yc] [v1; vo] = [-drive; 0]
+    drive = gm1 * fold_drive(s, values["ff"], values["fm"])
+    # the load's current through the bias port, per volt on out
+    wb = 2 * math.pi * values["fb"]
+    yb = values["gml"] * values["kb"] * s / (s + wb)
+    # [g1 + s c1 + yc, -yc; gm2 - yc, g2 + s (c2 + cload) + yc + yb] [v1; vo] = [-drive; 0]
     a11, a12 = g1 + s * c1 + yc, -yc
-    a21, a22 = gm2 - yc, g2 + s * (c2 + cload) + yc
+    a21, a22 = gm2 - yc, g2 + s * (c2 + cload) + yc + yb
     return -drive * (-a21) / (a11 * a22 - a12 * a21)
 
 

@@ -16,22 +16,22 @@ module hb_opamp_model #(
     import hb_model_pkg::*;
 
     localparam real PI = 3.14159265358979323846;
-    localparam int N = 5;
+    localparam int N = 7;
     localparam int W = 3 * N;
     localparam int MAXPTS = 4096;
 
     // the output stage is relinearised when its slope has moved by this share since the last time
     localparam real RELINEARISE = 0.01;
 
-    real gm1, r1, c1, cc, rz, gm2, r2, c2, fm, cin, v1q, voq, enw, fc;
+    real gm1, r1, c1, cc, rz, gm2, r2, c2, gml, kb, fb, ff, fm, cin, v1q, voq, enw, fc;
     int npts;
     real tv1[0:MAXPTS-1];
     real tvo[0:MAXPTS-1];
     real slope[0:MAXPTS-1];
     real scale;
 
-    // states
-    real vi, xm, v1, vc, vo;
+    // states; ub is the bias port's voltage less kb vo
+    real vi, xf, xm, v1, vc, vo, ub;
 
     // tangent of the output stage in use
     real v1l, el, sl;
@@ -45,6 +45,7 @@ module hb_opamp_model #(
     real g[0:N*W-1];
     real state[0:N-1];
     real drive[0:N-1];
+    real next[0:N-1];
     real vd, nl, step_gain;
 
     function automatic real param(input string name);
@@ -60,6 +61,10 @@ module hb_opamp_model #(
         gm2 = param("gm2");
         r2 = param("r2");
         c2 = param("c2");
+        gml = param("gml");
+        kb = param("kb");
+        fb = param("fb");
+        ff = param("ff");
         fm = param("fm");
         cin = param("cin");
         v1q = param("v1q");
@@ -161,16 +166,19 @@ module hb_opamp_model #(
     endfunction
 
     // node equations; the arguments hide the states of the same names
-    function automatic real rate(input int k, input real vi, input real xm, input real v1, input real vc, input real vo,
-                                 input real vd, input real vth, input real nl);
-        real ic;
+    function automatic real rate(input int k, input real vi, input real xf, input real xm, input real v1, input real vc,
+                                 input real vo, input real ub, input real vd, input real vth, input real nl);
+        real ic, vb;
         ic = (v1 - vc - vo) / rz;
+        vb = ub + kb * vo;
         case (k)
             0: return (vd - vi) / (cin * rin_used);
-            1: return 2.0 * PI * fm * (vi - xm);
-            2: return (-(gm1 / 2.0) * (vi + xm) - (v1 - v1q) / r1 - ic) / c1;
-            3: return ic / cc;
-            default: return ((el + sl * (v1 - v1l) + nl - vo) / r2 + ic - (vo - vth) / rth_used) / co;
+            1: return 2.0 * PI * ff * (vi - xf);
+            2: return 2.0 * PI * fm * (xf - xm);
+            3: return (-(gm1 / 2.0) * (xf + xm) - (v1 - v1q) / r1 - ic) / c1;
+            4: return ic / cc;
+            5: return ((el + sl * (v1 - v1l) + nl - vo) / r2 + ic - (vo - vth) / rth_used - gml * vb) / co;
+            default: return -2.0 * PI * fb * vb;
         endcase
     endfunction
 
@@ -183,10 +191,10 @@ module hb_opamp_model #(
         rin_used = rin_new;
         co = c2 + cload_new;
         for (int i = 0; i < N; i++) begin
-            base = rate(i, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0);
+            base = rate(i, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0);
             for (int j = 0; j < N; j++) begin
                 a = rate(i, j == 0 ? 1.0 : 0.0, j == 1 ? 1.0 : 0.0, j == 2 ? 1.0 : 0.0, j == 3 ? 1.0 : 0.0,
-                         j == 4 ? 1.0 : 0.0, 0.0, 0.0, 0.0) - base;
+                         j == 4 ? 1.0 : 0.0, j == 5 ? 1.0 : 0.0, j == 6 ? 1.0 : 0.0, 0.0, 0.0, 0.0) - base;
                 g[i*W + j] = (i == j ? 1.0 : 0.0) - a * DT / 2.0;
                 g[i*W + N + j] = (i == j ? 1.0 : 0.0) + a * DT / 2.0;
                 g[i*W + 2*N + j] = (i == j ? 1.0 : 0.0);
@@ -229,10 +237,12 @@ module hb_opamp_model #(
     // dc point with the output at vout
     task start(input real vout);
         vi = 0.0;
+        xf = 0.0;
         xm = 0.0;
         v1 = v1q;
         vc = v1q - vout;
         vo = vout;
+        ub = -kb * vout;
         out = vout;
     endtask
 
@@ -257,23 +267,24 @@ module hb_opamp_model #(
 
         vd = vp - vn;
         state[0] = vi;
-        state[1] = xm;
-        state[2] = v1;
-        state[3] = vc;
-        state[4] = vo;
-        for (int i = 0; i < N; i++) drive[i] = DT * rate(i, 0.0, 0.0, 0.0, 0.0, 0.0, vd, vth, nl);
-        vi = 0.0;
-        xm = 0.0;
-        v1 = 0.0;
-        vc = 0.0;
-        vo = 0.0;
-        for (int j = 0; j < N; j++) begin
-            vi = vi + md[0*N + j] * state[j] + pd[0*N + j] * drive[j];
-            xm = xm + md[1*N + j] * state[j] + pd[1*N + j] * drive[j];
-            v1 = v1 + md[2*N + j] * state[j] + pd[2*N + j] * drive[j];
-            vc = vc + md[3*N + j] * state[j] + pd[3*N + j] * drive[j];
-            vo = vo + md[4*N + j] * state[j] + pd[4*N + j] * drive[j];
+        state[1] = xf;
+        state[2] = xm;
+        state[3] = v1;
+        state[4] = vc;
+        state[5] = vo;
+        state[6] = ub;
+        for (int i = 0; i < N; i++) drive[i] = DT * rate(i, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, vd, vth, nl);
+        for (int i = 0; i < N; i++) begin
+            next[i] = 0.0;
+            for (int j = 0; j < N; j++) next[i] = next[i] + md[i*N + j] * state[j] + pd[i*N + j] * drive[j];
         end
+        vi = next[0];
+        xf = next[1];
+        xm = next[2];
+        v1 = next[3];
+        vc = next[4];
+        vo = next[5];
+        ub = next[6];
         out <= vo;
     end
 

@@ -153,16 +153,16 @@ def main():
     for index, name in enumerate(["oa1", "oa2"], 1):
         runs = []
         for label in "ab":
-            frequency, vectors = fit.complex_vectors(folder / f"{name}_ac_{label}.txt", 5)
-            runs.append((quiescent[f"cload_{label}"], frequency, *vectors[:4]))
+            frequency, vectors = fit.complex_vectors(folder / f"{name}_ac_{label}.txt", 6)
+            runs.append((quiescent[f"cload_{label}"], frequency, *vectors[:4], vectors[5]))
             if label == "a":
                 cin = fit.input_capacitance(frequency, vectors[4])
         values = fit.opamp(runs)
         values["cin"] = cin
         # the fit's worst error on the open-loop gain, both loads, 1 kHz to 10 MHz, which holds OA1's
-        # unity-gain frequency; above it the folding nodes' own poles, which the model leaves out, take over
+        # unity-gain frequency
         values["fit_err_pct"] = 0.0
-        for cload, frequency, first, zero, out, mirror in runs:
+        for cload, frequency, first, zero, out, mirror, bias in runs:
             band = (frequency >= 1e3) & (frequency <= 10e6)
             model_gain = fit.opamp_gain(values, frequency[band], cload)
             values["fit_err_pct"] = max(values["fit_err_pct"], float(100 * numpy.max(numpy.abs(model_gain / out[band] - 1))))
@@ -178,7 +178,8 @@ def main():
         source = operating[f"th{index}_a"] + operating[f"th{index}_b"] * out
         first_points, open_points = fit.curve(ramp[:, 4 * index - 3], out, values["r2"], operating[f"rth{index}"], source)
         opamps[name] = values
-        for key in ["gm1", "r1", "c1", "cc", "rz", "gm2", "r2", "c2", "fm", "cin", "v1q", "voq", "enw", "fc"]:
+        for key in ["gm1", "r1", "c1", "cc", "rz", "gm2", "r2", "c2", "gml", "kb", "fb", "ff", "fm", "cin", "v1q", "voq",
+                    "enw", "fc"]:
             plusargs.append(f"+{name}_{key}={values[key]:.10g}")
         plusargs.append(f"+{name}_npts={len(first_points)}")
         for k, (vf, vo) in enumerate(zip(first_points, open_points)):
@@ -256,7 +257,8 @@ def main():
 
     # figures
     for name, values in opamps.items():
-        for key in ["gm1", "r1", "c1", "cc", "rz", "gm2", "r2", "c2", "fm", "cin", "enw", "fc", "fit_err_pct"]:
+        for key in ["gm1", "r1", "c1", "cc", "rz", "gm2", "r2", "c2", "gml", "kb", "fb", "ff", "fm", "cin", "enw", "fc",
+                    "fit_err_pct"]:
             print(f"{name}_{key} = {values[key]:.6g}")
     print(f"lad_runit = {runit:.6g}")
     print(f"lad_clead = {clead:.6g}")

@@ -154,7 +154,8 @@ def response(f, v, p, hold):
     capacitor's drive, and of a step more for the buffer, whose output is a register. hold = 0 gives
     the continuous-time equations. gm2 is the output stage's slope at the operating point over R2.
     """
-    names = ["vi1", "xm1", "first1", "vc1", "v1", "vi2", "xm2", "first2", "vc2", "vout", "vl", "ref"]
+    names = ["vi1", "xf1", "xm1", "first1", "vc1", "vb1", "v1", "vi2", "xf2", "xm2", "first2", "vc2", "vb2", "vout", "vl",
+             "ref"]
     unknown = {name: numpy.eye(len(names) + 1)[k] for k, name in enumerate(names)}
     vd = numpy.eye(len(names) + 1)[-1]  # the input's column
     s = 2j * math.pi * f
@@ -175,16 +176,19 @@ def response(f, v, p, hold):
                                        ("2", vinp, fb2, vth2, rth2, v["cload"])):
         def g(key):
             return v[f"oa{n}_{key}"]
-        vi, xm, first, vc = unknown["vi" + n], unknown["xm" + n], unknown["first" + n], unknown["vc" + n]
+        vi, xf, xm = unknown["vi" + n], unknown["xf" + n], unknown["xm" + n]
+        first, vc, vb = unknown["first" + n], unknown["vc" + n], unknown["vb" + n]
         out = v1 if n == "1" else vout
         vdiff = (vp - vn) * late
         co = g("c2") + cload
         ic = (first - vc - out) / g("rz")
         rows.append(s * g("cin") * vi - (vdiff - vi) / rin)
-        rows.append(s * xm - 2 * math.pi * g("fm") * (vi - xm))
-        rows.append(s * g("c1") * first - (-(g("gm1") / 2) * (vi + xm) - first / g("r1") - ic))
+        rows.append(s * xf - 2 * math.pi * g("ff") * (vi - xf))
+        rows.append(s * xm - 2 * math.pi * g("fm") * (xf - xm))
+        rows.append(s * g("c1") * first - (-(g("gm1") / 2) * (xf + xm) - first / g("r1") - ic))
         rows.append(s * g("cc") * vc - ic)
-        rows.append(s * co * out - (-g("gm2") * first - out / g("r2") + ic - (out - vth * late) / rth))
+        rows.append(s * vb - (g("kb") * s * out - 2 * math.pi * g("fb") * vb))
+        rows.append(s * co * out - (-g("gm2") * first - out / g("r2") + ic - (out - vth * late) / rth - g("gml") * vb))
     rows.append(s * v["lad_clead"] * vl - ((ref - v1) * late / (56 * ru) - vl / (56 * ru) - vl / (8 * ru)))
     rows.append(ref + v["buf_rout"] * iref * late ** 3)
     rows = numpy.array(rows)
@@ -271,8 +275,8 @@ def test_sine_distortion(build, tmp_path):
 
 
 @pytest.mark.parametrize("simulator", ["verilator", "icarus"])
-@pytest.mark.parametrize("dropped", ["oa2_gm2", "oa1_cin", "oa1_tvo_40", "lad_clead", "buf_rout", "cload", "rsource",
-                                     "amplitude"])
+@pytest.mark.parametrize("dropped", ["oa2_gm2", "oa1_cin", "oa1_ff", "oa2_kb", "oa1_tvo_40", "lad_clead", "buf_rout",
+                                     "cload", "rsource", "amplitude"])
 def test_missing_plusarg_fails(build, tmp_path, simulator, dropped):
     args = [arg for arg in plusargs() if not arg.startswith(f"+{dropped}=")]
     assert len(args) == len(plusargs()) - 1 or dropped == "amplitude"
@@ -323,6 +327,40 @@ def test_input_lag_moves_the_x8_bandwidth():
     for cin in (0.0, 2 * v["oa1_cin"]):
         changed = dict(v, oa1_cin=cin, oa2_cin=cin)
         assert abs(reference(changed, 8, DT / 2)[1] / nominal - 1) > 0.05
+
+
+# the fold pole and the bias port each made strong enough to move the x8 bandwidth, so that the 1%
+# bandwidth check sees a slip in their equations; each slip below moves it by more than 2%
+STRONG = {
+    "fold": ({"ff": 2e6}, [("ff", 2.0), ("ff", 0.5)]),
+    "bias": ({"kb": 0.1, "fb": 1e5}, [("gml", 2.0), ("kb", -1.0), ("fb", 2.0)]),
+}
+
+
+def strong(name):
+    changes, _ = STRONG[name]
+    return {f"oa{n}_{key}": value for key, value in changes.items() for n in (1, 2)}
+
+
+@pytest.mark.parametrize("name", sorted(STRONG))
+def test_strong_poles_move_the_x8_bandwidth(name):
+    v = values_of(replaced(strong(name)))
+    nominal = reference(at_operating_point(values(), 8), 8, DT / 2)[1]
+    f3db = reference(at_operating_point(v, 8), 8, DT / 2)[1]
+    assert abs(f3db / nominal - 1) > 0.1
+    for key, factor in STRONG[name][1]:
+        slipped = dict(v, **{f"oa{n}_{key}": factor * v[f"oa{n}_{key}"] for n in (1, 2)})
+        assert abs(reference(at_operating_point(slipped, 8), 8, DT / 2)[1] / f3db - 1) > 0.02, (key, factor)
+
+
+@pytest.mark.parametrize("simulator", ["verilator", "icarus"])
+@pytest.mark.parametrize("name", sorted(STRONG))
+def test_strong_poles_match_the_equations(build, tmp_path, simulator, name):
+    args = replaced(strong(name))
+    _, f3db = reference(at_operating_point(values_of(args), 8), 8, DT / 2)
+    dc_gain, measured, _ = step(build, simulator, tmp_path / "record.txt", args, 0)
+    assert dc_gain == pytest.approx(8, rel=0.01)
+    assert measured == pytest.approx(f3db, rel=0.01)
 
 
 def steep_curve():

@@ -9,31 +9,39 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import fit  # noqa: E402
 import model_bench  # noqa: E402
 
-OPAMP = dict(gm1=8e-4, r1=3e7, c1=1.5e-12, cc=1.8e-11, rz=2600.0, gm2=8.7e-4, r2=1.5e5, c2=4e-13, fm=3e7)
+OPAMP = dict(gm1=8e-4, r1=3e7, c1=1.5e-12, cc=1.8e-11, rz=2600.0, gm2=8.7e-4, r2=1.5e5, c2=4e-13, gml=1.8e-3, kb=7.5e-3,
+             fb=1.5e6, ff=4.5e7, fm=3e7)
 LOADS = (1e-12, 5e-12)
 SWEEP = numpy.geomspace(100, 1e8, 121)
 # the mirror node's slow zero, which keeps its level off the plateau at 100 Hz
 MIRROR_ZERO = 20.0
 
 
-def mirror(frequency, fm, level=-0.4):
-    return level * (1 + MIRROR_ZERO / (1j * frequency)) / (1 + 1j * frequency / fm)
+def mirror(frequency, fm, ff=math.inf, level=-0.4):
+    return level * (1 + MIRROR_ZERO / (1j * frequency)) / ((1 + 1j * frequency / ff) * (1 + 1j * frequency / fm))
+
+
+def bias_port(frequency, kb, fb):
+    return kb * (1j * frequency / fb) / (1 + 1j * frequency / fb)
 
 
 def opamp_run(values, cload, frequency=SWEEP):
-    """(cload, frequency, first, zero, out, mirror) of the op-amp's small-signal equations at vd = 1."""
+    """(cload, frequency, first, zero, out, mirror, bias) of the op-amp's small-signal equations at vd = 1."""
     s = 2j * math.pi * frequency
     miller = 1 / (values["rz"] + 1 / (s * values["cc"]))
-    drive = values["gm1"] * (1 + 1 / (1 + s / (2 * math.pi * values["fm"]))) / 2
+    fold = 1 / (1 + s / (2 * math.pi * values["ff"]))
+    drive = values["gm1"] * fold * (1 + 1 / (1 + s / (2 * math.pi * values["fm"]))) / 2
+    coupling = bias_port(frequency, values["kb"], values["fb"])
 
-    # first node: drive + (g1 + s c1) v1 + ic = 0, output node: gm2 v1 + (g2 + s co) vo - ic = 0
+    # first node: drive + (g1 + s c1) v1 + ic = 0, output node: gm2 v1 + (g2 + s co) vo - ic + gml vb = 0
     a11, a12 = 1 / values["r1"] + s * values["c1"] + miller, -miller
-    a21, a22 = values["gm2"] - miller, 1 / values["r2"] + s * (values["c2"] + cload) + miller
+    a21 = values["gm2"] - miller
+    a22 = 1 / values["r2"] + s * (values["c2"] + cload) + miller + values["gml"] * coupling
     determinant = a11 * a22 - a12 * a21
     first = -drive * a22 / determinant
     out = drive * a21 / determinant
     zero = first - miller * (first - out) * values["rz"]
-    return cload, frequency, first, zero, out, mirror(frequency, values["fm"])
+    return cload, frequency, first, zero, out, mirror(frequency, values["fm"], values["ff"]), coupling * out
 
 
 def assert_fit(got, expected, rel=0.01):
@@ -46,7 +54,7 @@ def assert_fit(got, expected, rel=0.01):
 
 def test_synthetic_runs_follow_the_gain_of_the_equations():
     for cload in LOADS:
-        _, frequency, _, _, out, _ = opamp_run(OPAMP, cload)
+        _, frequency, _, _, out, _, _ = opamp_run(OPAMP, cload)
         assert fit.opamp_gain(OPAMP, frequency, cload) == pytest.approx(out, rel=1e-9, abs=0)
 
 
@@ -83,12 +91,53 @@ def test_sparse_sweep_raises():
         fit.opamp(runs)
 
 
+def test_fold_and_mirror_poles_are_told_apart():
+    # v(mirror) is the same with the two poles swapped; the first node's direct half is not
+    swapped = dict(OPAMP, ff=OPAMP["fm"], fm=OPAMP["ff"])
+    assert_fit(fit.opamp([opamp_run(swapped, cload) for cload in LOADS]), swapped)
+
+
+@pytest.mark.parametrize("bias", [0.0, math.nan])
+def test_silent_bias_port_raises(bias):
+    runs = [opamp_run(OPAMP, cload) for cload in LOADS]
+    runs[1] = runs[1][:6] + (numpy.full(len(SWEEP), bias, dtype=complex),)
+    with pytest.raises(fit.FitError, match="ibias"):
+        fit.opamp(runs)
+
+
+# bias port
+
+@pytest.mark.parametrize("kb,fb", [(7.5e-3, 1.5e6), (1.5e-2, 1.5e6), (7.5e-3, 3e5)])
+def test_bias_coupling(kb, fb):
+    out = 1 / (1 + 1j * SWEEP / 1e3)
+    got = fit.bias_coupling(SWEEP, bias_port(SWEEP, kb, fb) * out, out)
+    assert got == pytest.approx((kb, fb), rel=0.01, abs=0)
+
+
+def test_inverted_bias_coupling_raises():
+    with pytest.raises(fit.FitError, match="1/kb"):
+        fit.bias_coupling(SWEEP, -bias_port(SWEEP, 7.5e-3, 1.5e6), numpy.ones(len(SWEEP)))
+
+
+def test_bias_coupling_outside_the_band_raises():
+    frequency = numpy.geomspace(100, 1e4, 21)
+    with pytest.raises(fit.FitError, match="bias port"):
+        fit.bias_coupling(frequency, bias_port(frequency, 7.5e-3, 1.5e6), numpy.ones(len(frequency)))
+
+
 # mirror pole
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_mirror_pole(reverse):
     frequency = SWEEP[::-1] if reverse else SWEEP
     assert fit.mirror_pole(frequency, mirror(frequency, 3e7)) == pytest.approx(3e7, rel=0.01)
+
+
+def test_mirror_pole_behind_the_fold():
+    values = mirror(SWEEP, 3e7, 4.5e7)
+    assert fit.mirror_pole(SWEEP, values, 4.5e7) == pytest.approx(3e7, rel=0.01)
+    # read alone, the two poles lump into one below both
+    assert fit.mirror_pole(SWEEP, values) < 2.2e7
 
 
 @pytest.mark.parametrize("end", [0, -1])

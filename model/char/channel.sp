@@ -1,7 +1,7 @@
 hydrobridge-amp transistor channel through the bridge, x64 noise and response, x8 response
 .include cells.inc
 .include bridge.inc
-xdut vinp vinn vout ref g64 vdd 0 hb_top
+xdut vinp vinn vout ref g64 chop clk vdd 0 hb_top
 .param acd=1
 
 .control

@@ -8,8 +8,8 @@ vdd vdd 0 dc {vdd}
 
 * followers of the ramps with the inverting input shifted down to the bridge common mode, so that
 * the input pair stays at 0.5 v while the output sweeps
-xoa1 cm inn1 out1 ib1 vdd 0 hb_opamp
-xoa2 cm inn2 out2 ib2 vdd 0 hb_opamp
+xoa1 cm inn1 out1 ib1 vdd 0 0 vdd vdd 0 hb_opamp
+xoa2 cm inn2 out2 ib2 vdd 0 0 vdd vdd 0 hb_opamp
 vcm cm 0 dc 0.5
 bs1 inn1 0 v = v(cm) + v(out1) - v(ramp1)
 bs2 inn2 0 v = v(cm) + v(out2) - v(ramp2)

@@ -8,8 +8,8 @@ xdiode ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.
 vdd vdd 0 dc {vdd}
 
 * oa1 and oa2 at the bridge common mode, each at its own output level in the channel
-xoa1 inp1 inn1 out1 ib1 vdd 0 hb_opamp
-xoa2 inp2 inn2 out2 ib2 vdd 0 hb_opamp
+xoa1 inp1 inn1 out1 ib1 vdd 0 0 vdd vdd 0 hb_opamp
+xoa2 inp2 inn2 out2 ib2 vdd 0 0 vdd vdd 0 hb_opamp
 vcm cm 0 dc 0.5
 vin1 inp1 cm dc 0 ac 1
 vin2 inp2 cm dc 0 ac 1
@@ -51,15 +51,15 @@ wrdata oa2_noise.txt inoise_spectrum
 let cload_a = @cl1[capacitance]
 echo "cload_a = $&cload_a"
 ac dec 20 100 300meg
-wrdata oa1_ac_a.txt v(xoa1.first) v(xoa1.zero) v(out1) v(xoa1.mirror) i(vin1)
-wrdata oa2_ac_a.txt v(xoa2.first) v(xoa2.zero) v(out2) v(xoa2.mirror) i(vin2)
+wrdata oa1_ac_a.txt v(xoa1.first) v(xoa1.zero) v(out1) v(xoa1.mirror) i(vin1) v(ib1)
+wrdata oa2_ac_a.txt v(xoa2.first) v(xoa2.zero) v(out2) v(xoa2.mirror) i(vin2) v(ib2)
 alter cl1 = 5p
 alter cl2 = 5p
 let cload_b = @cl2[capacitance]
 echo "cload_b = $&cload_b"
 ac dec 20 100 300meg
-wrdata oa1_ac_b.txt v(xoa1.first) v(xoa1.zero) v(out1) v(xoa1.mirror) i(vin1)
-wrdata oa2_ac_b.txt v(xoa2.first) v(xoa2.zero) v(out2) v(xoa2.mirror) i(vin2)
+wrdata oa1_ac_b.txt v(xoa1.first) v(xoa1.zero) v(out1) v(xoa1.mirror) i(vin1) v(ib1)
+wrdata oa2_ac_b.txt v(xoa2.first) v(xoa2.zero) v(out2) v(xoa2.mirror) i(vin2) v(ib2)
 echo "opamp_done = 1"
 .endc
 .end
