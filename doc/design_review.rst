@@ -348,3 +348,89 @@ to the substrate seems to be missing from the extraction.
 Apart from the review, the x8 bandwidth of the first fitted model was 10 to 17% low because the
 op-amps' input capacitance, charged through the sense tap and the bridge, was left out. The model
 has it now (``doc/notes/model-x8-bandwidth.md``).
+
+Review of the chopped-mode plan
+-------------------------------
+
+The plan of the chopped mode was read against the specification, the landed cells and the kit's
+model cards, by hand calculation and with no simulation. Its findings K1 to K5 were taken into the
+design, and the findings L1, L2 and L4 of the review of the drawn core were repaired with it. The
+last column names the run that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - The folding cascodes sit outside the choppers, and their flicker reaches the input divided
+       only by gm1/g_fold. At w 30, l 1 the four cascodes give 15 to 38 nV/rtHz at 1 Hz.
+     - blocks chop_noise_1hz
+     - Cascodes of 400 um2 at 50 uA, sinks grown by the same current, gm1/g_fold read from the
+       operating point (86 to 101 over the corners) and written beside the cascodes. The four
+       cascodes still give 12.5 nV/rtHz at 1 Hz at tt, because gm1/g_fold is near 100, not the
+       planned 150 to 300, so chop_noise_1hz is unmet after two recorded attempts
+       (``doc/notes/chopped-mode.md``).
+     - ``chop_noise`` at every corner; the post script lists the largest devices at 1 Hz.
+   * - K2
+     - The residual-offset budget left out the terms that the cascode sources' difference delta
+       leaves after chopping.
+     - can block chop_offset
+     - Enlarged cascodes, an overlap of about 1 ns, every term listed in the design note with
+       its figure. delta turned out to be mostly systematic (-1.0 mV in OA1, from the unequal
+       drain voltages of the two cascodes), which the plan did not budget.
+     - ``chop_zero``, 30 samples at tt, x64; ``make chop-zero-x8`` at x8.
+   * - K3
+     - The switches use up the op-amp's unity target at the fifth corner.
+     - costs a margin
+     - Fold switches under 5% of the cascodes' 1/gm at every corner (4.9% at
+       ss_hot_passives_low), input switches of w 24 (73 ohm at ss_cold), an eleventh Miller unit
+       and a 2.1 kohm nulling resistor: 65.41 deg on the schematic in phase 1, where phase 2 gave
+       the same margin to 0.01 deg with the first switch size.
+     - ``unity`` in phase 1 at every corner; ``loop_ph2`` (rows chop_pm_ph2_oa1, _oa2, _buf).
+   * - K4
+     - The mode bench could judge one held phase twice.
+     - wrong pass
+     - chop_modes stops the clock after an even and after an odd number of rising edges, prints
+       the held phase read from the phase lines and voids the run unless both were held.
+     - ``chop_modes`` at tt in both ranges.
+   * - K5
+     - The CPU budget counted only chop_zero, and the planted slip's row was a long bench.
+     - CI time
+     - Both polarities and the power in one chop_dc record, every chopped run from the
+       continuous operating point, chop_zero's x8 samples in ``make chop-zero-x8``, and the
+       swapped-phase slip aimed at gain_error. The channel simulates the extracted core with its
+       fingers merged, which made one chopped transient thirteen times faster.
+     - CI's CPU time on a clean clone.
+   * - L1
+     - The core's supplies were single 0.6 um metal2 tracks, and the capacitance-only extraction
+       hid their drop.
+     - costs a margin
+     - Wide supply straps on metal4 over each row, each mirror's reference beside its mirrored
+       devices, and ``parasitics = "rc"`` for hb_opamp in its own configuration. The channel runs
+       on the resistance extraction by ``make signoff-rc``, outside CI, because its 16,616
+       resistors make one chopped transient take more than ten minutes.
+     - ``signoff run signoff/hb_opamp.toml``; ``make signoff-rc``.
+   * - L2
+     - The pending row on the Miller plates blamed the sign-off alone.
+     - wrong figure
+     - The row's reason names the kit's Magic tech file (capm on plane cap1, ordered after
+       metal5), and ``tools/miller_plates.py`` prints the shielded margin at every corner.
+     - ``tests/test_miller_plates.py``.
+   * - L4
+     - The pfet half of the core had no wired substrate tie.
+     - latch-up and substrate noise
+     - A wired vss ring round the pair's well, a p-tap strip along the pfet row, and metal on
+       every ring.
+     - DRC and LVS of ``signoff run signoff/hb_opamp.toml``.
+
+Open for the next step, which draws the remaining blocks: L3 (no check guards the cross-quad's
+common centroid), L5 (the floorplan's fold wiring and area), and M1 to M4 of the model (the unchecked
+output-stage curve and the missing transistor THD deck, the model's divergence near compression,
+the loads written as constants, and OA1's input pole without the lead capacitor). The model's
+op-amp is the continuous one, and the model leaves the choppers out. noise_x64_typ stays pending at
+one attempt of three until then.

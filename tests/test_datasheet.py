@@ -30,6 +30,14 @@ def limits(config):
         return tomllib.load(handle)
 
 
+def spec_rows(config):
+    """Every row that the configuration judges: the channel's include the chopped mode's own."""
+    rows = limits(config)["spec"]
+    if config == "hydrobridge":
+        rows = rows + limits("chop")["spec"]
+    return rows
+
+
 CORNERS = [corner["name"] for corner in limits("hydrobridge")["corner"]]
 
 
@@ -50,7 +58,7 @@ def make_run(root, config, values, listings):
 
     # report figures are each row's worst value, as signoff gives them
     figures, items = {}, []
-    for row in limits(config)["spec"]:
+    for row in spec_rows(config):
         found = [value for name, _, value in values if name == row["name"]]
         if found:
             figures[f"spec.{row['name']}"] = max(found) if "max" in row else min(found)
@@ -97,11 +105,26 @@ CHANNEL_LISTINGS = {
 }
 
 
+RANGE_LOG = """step_mv = 111.6
+settle_1pct_us = {one}
+settle_01pct_us = {tenth}
+"""
+
+
+def make_range_change(root, text=RANGE_LOG):
+    for start, one, tenth in ((0, 7.19, 11.21), (1, 0.73, 1.23)):
+        folder = root / "spec" / "range_change" / f"ss_cold_g64_{start}.0"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cells.spice").write_text(EXTRACTED.format(bench="range_change"))
+        (folder / "run.log").write_text(text.format(one=one, tenth=tenth))
+
+
 @pytest.fixture
 def runs(tmp_path):
     channel, opamp = tmp_path / "hydrobridge", tmp_path / "hb_opamp"
     make_run(channel, "hydrobridge", channel_values(), CHANNEL_LISTINGS)
     make_model(channel)
+    make_range_change(tmp_path / "range_change")
     make_run(opamp, "hb_opamp", [("pm_unity", "tt", 72.3), ("pm_unity", "ss_hot_passives_low", 64.0)],
              {("unity", "tt"): EXTRACTED, ("unity", "ss_hot_passives_low"): EXTRACTED})
     return channel, opamp
@@ -109,7 +132,8 @@ def runs(tmp_path):
 
 def run_script(channel, opamp):
     output = channel.parent / "datasheet.md"
-    done = subprocess.run([sys.executable, str(SCRIPT), "--run", str(channel), "--opamp-run", str(opamp), str(output)],
+    done = subprocess.run([sys.executable, str(SCRIPT), "--run", str(channel), "--opamp-run", str(opamp),
+                           "--range-run", str(channel.parent / "range_change"), str(output)],
                           capture_output=True, text=True, cwd=channel.parent)
     return done, output
 
@@ -154,7 +178,7 @@ def test_source_and_run_of_each_kind(runs):
 def test_every_row_is_listed(runs):
     text = generate(*runs)
     for config in ("hydrobridge", "hb_opamp"):
-        for row in limits(config)["spec"]:
+        for row in spec_rows(config):
             name = row["name"] + (" (stretch)" if row.get("stretch") else "")
             assert cells(text, name)[2].startswith(("at most", "at least"))
     assert cells(text, "thd_x8 (stretch)")[4] == "not measured"
@@ -166,6 +190,7 @@ def test_worst_and_typical(tmp_path, order):
     channel, opamp = tmp_path / "hydrobridge", tmp_path / "hb_opamp"
     make_run(channel, "hydrobridge", channel_values(order), CHANNEL_LISTINGS)
     make_model(channel)
+    make_range_change(tmp_path / "range_change")
     make_run(opamp, "hb_opamp", [("pm_unity", "ss_cold", 74.4), ("pm_unity", "tt", 72.3)][::order],
              {("unity", "tt"): EXTRACTED, ("unity", "ss_cold"): EXTRACTED})
     text = generate(channel, opamp)
@@ -250,3 +275,23 @@ def test_missing_model_listing_fails(runs):
     channel, opamp = runs
     (channel / "spec" / "model" / "tt" / "cells.spice").unlink()
     fails(channel, opamp, "cells.spice")
+
+
+def test_range_change_table(runs):
+    text = generate(*runs)
+    line = next(line for line in text.splitlines() if line.startswith("| x64 to x8 |"))
+    assert "0.73 us" in line and "1.23 us" in line and "extracted hb_opamp" in line
+    line = next(line for line in text.splitlines() if line.startswith("| x8 to x64 |"))
+    assert "7.19 us" in line and "11.21 us" in line and "spec/range_change/ss_cold_g64_0.0" in line
+
+
+def test_missing_range_change_run_fails(runs):
+    channel, opamp = runs
+    (channel.parent / "range_change" / "spec" / "range_change" / "ss_cold_g64_1.0" / "run.log").unlink()
+    fails(channel, opamp, "run.log")
+
+
+def test_garbled_range_change_figure_fails(runs):
+    channel, opamp = runs
+    make_range_change(channel.parent / "range_change", RANGE_LOG.replace("step_mv = 111.6", "step_mv = large"))
+    fails(channel, opamp, "unreadable", "step_mv = large")

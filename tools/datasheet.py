@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Datasheet of hydrobridge-amp, filled from the last sign-off runs of both configurations.
 
-Run from the project's root after `signoff run signoff/hydrobridge.toml` and
-`signoff run signoff/hb_opamp.toml`: python3 tools/datasheet.py doc/datasheet.md
+Run from the project's root after `signoff run signoff/hydrobridge.toml`,
+`signoff run signoff/hb_opamp.toml` and `make range-change`: python3 tools/datasheet.py doc/datasheet.md
 """
 
 import argparse
@@ -16,6 +16,7 @@ import results
 from results import ResultsError
 
 ROOT = Path(__file__).resolve().parent.parent
+CHANNEL_LIMITS = [ROOT / "signoff" / "hydrobridge.limits.toml", ROOT / "signoff" / "chop.limits.toml"]
 TEMPLATE = ROOT / "tools" / "datasheet_template.md"
 MODEL_NOTES = ROOT / "doc" / "model.md"
 PENDING = ROOT / "signoff" / "pending"
@@ -80,11 +81,15 @@ def load_report(run_root, config):
 
 def model_figures(folder, names):
     """The figures that a command bench printed as 'name = value' lines in its command.log."""
-    path = Path(folder, "command.log")
+    return figures_from(Path(folder, "command.log"), names)
+
+
+def figures_from(path, names):
+    """The figures printed as 'name = value' lines in a log, each once or always with the same value."""
     try:
         text = path.read_text()
     except OSError as error:
-        raise ResultsError(f"no command.log of the model bench: {error}") from None
+        raise ResultsError(f"no log {path.name} of the run: {error}") from None
     found = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
@@ -217,6 +222,21 @@ def model_table(run_root, corners):
     return "\n".join(lines)
 
 
+def range_change_table(run_root):
+    """Settling after a range change at ss_cold in both directions, from the runs of `make range-change`."""
+    lines = ["| Change | Output step | Settled to 1% | Settled to 0.1% | Source | Run |", "|---|---|---|---|---|---|"]
+    for start, change in ((1, "x64 to x8"), (0, "x8 to x64")):
+        found = sorted(Path(run_root, "spec", "range_change").glob(f"ss_cold_g64_{start}*"))
+        if len(found) != 1:
+            raise ResultsError(f"no single range_change run at ss_cold with g64 starting at {start} in {run_root}: "
+                               f"run `make range-change` first")
+        figures = figures_from(found[0] / "run.log", ["step_mv", "settle_1pct_us", "settle_01pct_us"])
+        lines.append(f"| {change} | {number(figures['step_mv'])} mV | {number(figures['settle_1pct_us'])} us "
+                     f"| {number(figures['settle_01pct_us'])} us | {results.source_of(found[0])} "
+                     f"| `make range-change`, {found[0].relative_to(run_root)} |")
+    return "\n".join(lines)
+
+
 def runs_table(runs):
     lines = ["| Configuration | Command | Run folder | Verdict |", "|---|---|---|---|"]
     for config, run_root, verdict in runs:
@@ -259,16 +279,19 @@ def fill(template, parts):
     return PLACEHOLDER.sub(lambda match: parts[match[1]], template)
 
 
-def datasheet(channel_root, opamp_root):
+def datasheet(channel_root, opamp_root, range_root):
     check_run(channel_root, "hydrobridge")
     check_run(opamp_root, "hb_opamp")
-    corners, corner_names = corners_table(ROOT / "signoff" / "hydrobridge.limits.toml")
-    electrical, channel_verdict = characteristics(channel_root, ROOT / "signoff" / "hydrobridge.limits.toml", "hydrobridge")
+    corners, corner_names = corners_table(CHANNEL_LIMITS[0])
+    electrical, channel_verdict = characteristics(channel_root, CHANNEL_LIMITS[0], "hydrobridge")
+    chopped, _ = characteristics(channel_root, CHANNEL_LIMITS[1], "hydrobridge")
     opamp, opamp_verdict = characteristics(opamp_root, ROOT / "signoff" / "hb_opamp.limits.toml", "hb_opamp")
     parts = {
         "corners": corners,
         "runs": runs_table([("hydrobridge", channel_root, channel_verdict), ("hb_opamp", opamp_root, opamp_verdict)]),
         "electrical": electrical,
+        "chopped": chopped,
+        "range_change": range_change_table(range_root),
         "opamp": opamp,
         "model": model_table(channel_root, corner_names),
         "not_modelled": not_modelled(),
@@ -286,9 +309,10 @@ def main():
     parser.add_argument("output", nargs="?", help="file to write (default: standard output)")
     parser.add_argument("--run", default="build/signoff/hydrobridge", help="run folder of signoff/hydrobridge.toml")
     parser.add_argument("--opamp-run", default="build/signoff/hb_opamp", help="run folder of signoff/hb_opamp.toml")
+    parser.add_argument("--range-run", default="build/signoff/range_change", help="run folder of make range-change")
     arguments = parser.parse_args()
     try:
-        text = datasheet(Path(arguments.run), Path(arguments.opamp_run))
+        text = datasheet(Path(arguments.run), Path(arguments.opamp_run), Path(arguments.range_run))
     except ResultsError as error:
         print(f"Error: {error}", file=sys.stderr)
         sys.exit(1)

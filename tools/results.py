@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Results table of a sign-off run, with each figure's source taken from the run that made it.
 
-Run from the project's root after `signoff run signoff/NAME.toml`: python3 tools/results.py NAME
+Run from the project's root after `signoff run signoff/NAME.toml`: python3 tools/results.py NAME [LIMITS],
+where LIMITS names another limits file that the configuration includes (chop for the chopped rows).
 
 The worst value of each row comes from the run's spec/values.csv. Its source comes from the
 cells.spice of the run folder that gave that value, where signoff marks every cell that Magic
-extracted (`* CELL, extracted by Magic`). values.csv's own netlist column is not used, because it
+extracted (`* CELL, extracted by Magic`, or `extracted by the project` for the project's own netlist
+of a drawn cell). values.csv's own netlist column is not used, because it
 reads schematic whenever any cell of a bench has no layout. A figure named model.* is the
 behavioural model's, whatever its run folder's cells.
 """
@@ -16,7 +18,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic\s*$", re.MULTILINE)
+EXTRACTED = re.compile(r"^\* (\S+), extracted by (?:Magic|the project)\s*$", re.MULTILINE)
 
 
 class ResultsError(Exception):
@@ -104,11 +106,12 @@ def table(run_root, limits_path, config):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: results.py NAME (after signoff run signoff/NAME.toml)")
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: results.py NAME [LIMITS] (after signoff run signoff/NAME.toml; LIMITS names signoff/LIMITS.limits.toml, NAME by default)")
     config = sys.argv[1]
+    limits = sys.argv[2] if len(sys.argv) == 3 else config
     try:
-        print(table(Path("build/signoff", config), Path("signoff", f"{config}.limits.toml"), config))
+        print(table(Path("build/signoff", config), Path("signoff", f"{limits}.limits.toml"), config))
     except ResultsError as error:
         print(f"Error: {error}", file=sys.stderr)
         sys.exit(1)

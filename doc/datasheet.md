@@ -6,12 +6,15 @@ vout = ref + G (vinp - vinn)
 
 The channel is a two-op-amp instrumentation amplifier. One string of 128 identical res_high_po units sets the gain. The range switches are nfet pass gates in series with the op-amps' inverting inputs at sense taps of the string, so they carry no string current and their on-resistance does not enter the gain.
 
+With the static pin chop high, both op-amps chop their first stage at half the frequency of the chip's clock clk, which removes their offset and flicker noise from the band of a bridge sensor. With chop low the channel is a continuous amplifier and clk may run or stop.
+
 ## Features
 
 - Gain of 8 or 64, selected by one static pin.
 - Gain set by the ratio of matched res_high_po units in one Kelvin-sensed string.
 - Output and reference both driven, so that the ADC converts vout against ref.
 - Mid-rail reference buffer with an on-chip MIM decoupling capacitor.
+- Chopped mode, selected by one static pin, with the chopping phases made on chip from the ADC's clock.
 - Drawn op-amp core, with its input pair laid out as a common-centroid cross-quad.
 
 ## Ports of hb_top
@@ -22,6 +25,8 @@ The channel is a two-op-amp instrumentation amplifier. One string of 128 identic
 | vout | output | ref + G (vinp - vinn), for a sampling capacitor of the ADC |
 | ref | output | mid-rail reference, for the ADC's reference input |
 | g64 | input | static range select, 0 (vss) for x8, 1 (vdd) for x64 |
+| chop | input | static mode select, 0 (vss) for the continuous mode, 1 (vdd) for the chopped mode |
+| clk | input | clock at twice the chopping frequency, rail to rail, used while chop is high |
 | vdd | supply | positive supply |
 | vss | supply | ground |
 
@@ -57,9 +62,56 @@ The bridge has four 5 kohm arms and is excited from 1.0 V, so its outputs sit ne
            vss
 ```
 
+## Chopped mode
+
+Each op-amp has three choppers of four switches: at its inputs, between the fold nodes and the folding cascodes, and between the mirror loads and their cascodes. hb_clkgen divides clk by two on its rising edges, so each phase lasts half a chop period whatever clk's duty cycle, and drives both op-amps' switches make-before-break with an overlap of about 1 ns. While chop is low it holds phase 1, and the channel is the continuous amplifier. When chop falls during phase 2, phase 1 returns at once.
+
+| Clock input | Value |
+|---|---|
+| clk frequency | 2 MHz nominal, so fchop = 1 MHz |
+| clk duty cycle | any; each phase is one clk period |
+| clk levels | vss and vdd, driven through the chip's wiring (the benches use 1 kohm and 1 ns edges) |
+| chop | static; raising it while clk runs starts chopping at the next rising edge |
+
+fchop sets a trade. The residual offset from charge injection and from the edges' spikes grows with fchop, and the ripple falls with it. 1 MHz keeps the worst sample's ripple under the 100 mV that leaves the x8 full scale inside the output swing.
+
+The output carries a triangular ripple at fchop, of up to a few tens of mV peak to peak. The ADC must average whole chop periods, with a decimation filter that has a zero at fchop and is clocked from the same source as clk. Every figure of the chopped mode below is such a period average.
+
+The chopped mode's rows are the project's own. The noise rows are estimates from .noise with the choppers held in phase 1, folded by the chopping harmonics up to the 31st. They leave out charge injection noise and the switches' own flicker, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+| Row | Parameter | Limit | Typical | Worst | Where | Status | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| chop_gain | chopped gain error, untrimmed, from period averages at plus and minus full scale, both ranges | at most 3 % | 0.1516 % | 0.2836 % | ss_hot g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_dc/ss_hot_g64_1 (worst), spec/chop_dc/tt_g64_1 (typical) |
+| chop_power | supply power at zero input with the clock running at 2 MHz and chop high | at most 2.2 mW | 2.072 mW | 2.072 mW | tt g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_dc/tt_g64_0 |
+| chop_offset | residual input offset magnitude in the chopped mode, averaged over ten chop periods, x64 | at most 50 uV | 69.8 uV | 69.8 uV | tt g64=1 sample 14 | open | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_14 |
+| chop_ripple | chopping ripple at vout, peak to peak over the last chop period, x64 | at most 100 mV | 32.33 mV | 32.33 mV | tt g64=1 sample 29 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_29 |
+| chop_noise_1hz | estimated input noise at 1 Hz in the chopped mode, x64, from .noise with the choppers held and the folding sum | at most 15 nV/rtHz | 17.48 nV/rtHz | 19.34 nV/rtHz | ss_hot_passives_low g64=1 | open | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_noise/ss_hot_passives_low_g64_1 (worst), spec/chop_noise/tt_g64_1 (typical) |
+| chop_modes_settle | settling of the period-averaged output to 1% of full scale after chop rises while running, both ranges | at most 20 us | 0 us | 0 us | tt g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_0 |
+| chop_modes_held | gain error with the clock stopped, worst of the two held phases, both ranges | at most 3 % | 0.1275 % | 0.1275 % | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_1 |
+| chop_idle_clock | input-referred output shift of the continuous mode between a running and a still clock, both ranges | at most 10 uV | 0.08438 uV | 0.08438 uV | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_1 |
+| chop_pm_ph2_oa1 | phase margin of the first op-amp loop with the choppers held in phase 2, both ranges | at least 55 deg | 79.51 deg | 65.58 deg | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_1 (worst), spec/loop_ph2/tt_g64_1 (typical) |
+| chop_pm_ph2_oa2 | phase margin of the second op-amp loop with the choppers held in phase 2, both ranges | at least 55 deg | 87.23 deg | 84.01 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_0 (worst), spec/loop_ph2/tt_g64_0 (typical) |
+| chop_pm_ph2_buf | phase margin of the reference buffer loop with the choppers held in phase 2, both ranges | at least 55 deg | 86.81 deg | 85.63 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_0 (worst), spec/loop_ph2/tt_g64_0 (typical) |
+| chop_startup | reference settled from a 10 us supply ramp with chop high and the clock running from the ramp's start | at most 20 us | 8.584 us | 8.584 us | tt chop=1 clk_start=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/startup/tt_chop_1_clk_start_0 |
+| chop_overlap | least make-before-break overlap of the phase lines over every phase change, so that no switch pair leaves a gap | at least 0.5 ns | 1.038 ns | 0.7496 ns | ff_cold | met | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ff_cold (worst), spec/clkgen/tt (typical) |
+| chop_overlap_max | longest overlap, during which the fold switches tie the two cascode sources together | at most 2.5 ns | 1.056 ns | 1.538 ns | ss_cold | met | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ss_cold (worst), spec/clkgen/tt (typical) |
+| chop_duty_high | length of phase 1 over the chop period, with clk at 40% duty | at most 50.5 % | 50.1 % | 50.15 % | ss_hot | met | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ss_hot (worst), spec/clkgen/tt (typical) |
+| chop_duty_low | length of phase 1 over the chop period, with clk at 40% duty | at least 49.5 % | 50.1 % | 50.07 % | ff_cold | met | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ff_cold (worst), spec/clkgen/tt (typical) |
+| chop_offset_goal (stretch) | residual input offset magnitude in the chopped mode, x64 | at most 10 uV | 69.8 uV | 69.8 uV | tt g64=1 sample 14 | missed | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_14 |
+| chop_noise_10k (stretch) | estimated input noise at 10 kHz in the chopped mode, x64, typical | at most 12 nV/rtHz | 11.13 nV/rtHz | 11.13 nV/rtHz | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_noise/tt_g64_1 |
+
+## Range change
+
+g64 is a static pin, but a system may still change it while running. The table gives the settling of vout - ref after a change at ss_cold under a 2 mV, 1 kHz input, against the same record already in the new range, as a share of the output step.
+
+| Change | Output step | Settled to 1% | Settled to 0.1% | Source | Run |
+|---|---|---|---|---|---|
+| x64 to x8 | 111.6 mV | 0.75 us | 1.25 us | extracted hb_opamp | `make range-change`, spec/range_change/ss_cold_g64_1.0 |
+| x8 to x64 | 111.6 mV | 7.47 us | 11.65 us | extracted hb_opamp | `make range-change`, spec/range_change/ss_cold_g64_0.0 |
+
 ## Layout
 
-The op-amp core, hb_opamp with its bias mirror, is drawn by the Magic script layout/hb_opamp.tcl from the kit's device generators (`make layout`), 418 by 305 um. The input pair is a common-centroid cross-quad of four half-width devices with dummies, beside the tail and its cascode in their own n-well. The Miller array of ten MIM units sits beside the second stage. The image is drawn from the GDS by tools/layout_png.py (`make layout-png`).
+The op-amp core, hb_opamp with its bias mirror and its three choppers, is drawn by the Magic script layout/hb_opamp.tcl from the kit's device generators (`make layout`), 325 by 278 um. The input pair is a common-centroid cross-quad of four half-width devices with dummies, in a well ringed by a wired vss ring, with the four input switches as one group beside it. The tail and its cascode sit in their own n-well. The supplies run as metal4 straps over each row, and the phase lines have their own tracks, shielded from the high-impedance nets and the inputs. The Miller array of eleven MIM units sits in a tier below the fold path. The image is drawn from the GDS by tools/layout_png.py (`make layout-png`).
 
 ![hb_opamp layout](hb_opamp_layout.png)
 
@@ -69,7 +121,7 @@ Every figure below comes from one of these runs, made from the project's root. T
 
 | Configuration | Command | Run folder | Verdict |
 |---|---|---|---|
-| hydrobridge | `signoff run signoff/hydrobridge.toml` | build/signoff/hydrobridge | PASS |
+| hydrobridge | `signoff run signoff/hydrobridge.toml` | build/signoff/hydrobridge | OPEN |
 | hb_opamp | `signoff run signoff/hb_opamp.toml` | build/signoff/hb_opamp | PASS |
 
 ## Electrical characteristics
@@ -78,28 +130,28 @@ The worst figure of a row is taken over every corner that the row names and both
 
 | Row | Parameter | Limit | Typical | Worst | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| noise_x64 | input-referred noise at 10 kHz, x64 | at most 20 nV/rtHz | 13.19 nV/rtHz | 14.47 nV/rtHz | ss_hot g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/noise/ss_hot_g64_1 (worst), spec/noise/tt_g64_1 (typical) |
-| pm_oa1 | phase margin, first op-amp loop, both ranges | at least 55 deg | 77.6 deg | 68.13 deg | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_1 (worst), spec/loop/tt_g64_1 (typical) |
-| pm_oa2 | phase margin, second op-amp loop, both ranges | at least 55 deg | 87.86 deg | 84.95 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_0 (worst), spec/loop/tt_g64_0 (typical) |
-| pm_buf | phase margin, reference buffer loop, both ranges | at least 55 deg | 86.81 deg | 85.62 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_0 (worst), spec/loop/tt_g64_0 (typical) |
-| bw_x8 | -3 dB bandwidth, x8 | at least 500 kHz | 938.7 kHz | 743.5 kHz | ss_cold g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/ac/ss_cold_g64_0 (worst), spec/ac/tt_g64_0 (typical) |
-| bw_x64 | -3 dB bandwidth, x64 | at least 80 kHz | 115 kHz | 93.78 kHz | ss_cold g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/ac/ss_cold_g64_1 (worst), spec/ac/tt_g64_1 (typical) |
-| gain_error | DC gain error, untrimmed, both ranges | at most 3 % | 0.08886 % | 0.1442 % | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/dcgain/ss_hot_passives_low_g64_1 (worst), spec/dcgain/tt_g64_1 (typical) |
-| offset | worst input offset magnitude of the mismatch run, untrimmed, both ranges | at most 5 mV | 1.953 mV | 1.953 mV | tt g64=1 sample 12 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_1_sample_12 |
-| cmrr_x64 | CMRR at DC, x64, worst sample with resistor mismatch | at least 66 dB | 77.21 dB | 77.21 dB | tt g64=1 sample 6 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_1_sample_6 |
-| power | supply power at typical, from a transient | at most 2.2 mW | 1.805 mW | 1.805 mW | tt | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/power/tt |
-| function_tt | 1 kHz bridge signal through the whole channel, gain error at typical, both ranges | at most 3 % | 0.08889 % | 0.08889 % | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/tt_g64_1 |
-| function | 1 kHz bridge signal through the whole channel, gain error at every corner, both ranges | at most 3 % | 0.08889 % | 0.1447 % | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/ss_hot_passives_low_g64_1 (worst), spec/tran/tt_g64_1 (typical) |
-| startup | reference settled, counted from the start of a 10 us supply ramp | at most 20 us | 8.584 us | 10.19 us | ss_cold | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/startup/ss_cold (worst), spec/startup/tt (typical) |
-| model_bw_x64 | x64 bandwidth of the model against the transistors | at most 10 % | 1.079 % | 1.229 % | ss_hot_passives_low | met | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_hot_passives_low (worst), spec/model/tt (typical) |
-| noise_x64_typ (stretch) | input-referred noise at 10 kHz, x64, typical | at most 12 nV/rtHz | 13.19 nV/rtHz | 13.19 nV/rtHz | tt g64=1 | missed | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/noise/tt_g64_1 |
-| thd_x8 (stretch) | THD of a 1 Vpp, 1 kHz output at x8, on the model | at most -60 dBc | -109.9 dBc | -97.49 dBc | ss_hot_passives_low | met | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_hot_passives_low (worst), spec/model/tt (typical) |
+| noise_x64 | input-referred noise at 10 kHz, x64 | at most 20 nV/rtHz | 14.03 nV/rtHz | 15.4 nV/rtHz | ss_hot g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/noise/ss_hot_g64_1 (worst), spec/noise/tt_g64_1 (typical) |
+| pm_oa1 | phase margin, first op-amp loop, both ranges | at least 55 deg | 79.51 deg | 65.58 deg | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_1 (worst), spec/loop/tt_g64_1 (typical) |
+| pm_oa2 | phase margin, second op-amp loop, both ranges | at least 55 deg | 87.23 deg | 84.01 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_0 (worst), spec/loop/tt_g64_0 (typical) |
+| pm_buf | phase margin, reference buffer loop, both ranges | at least 55 deg | 86.81 deg | 85.63 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_0 (worst), spec/loop/tt_g64_0 (typical) |
+| bw_x8 | -3 dB bandwidth, x8 | at least 500 kHz | 884.1 kHz | 700.4 kHz | ss_cold g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/ac/ss_cold_g64_0 (worst), spec/ac/tt_g64_0 (typical) |
+| bw_x64 | -3 dB bandwidth, x64 | at least 80 kHz | 107.2 kHz | 87.61 kHz | ss_cold g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/ac/ss_cold_g64_1 (worst), spec/ac/tt_g64_1 (typical) |
+| gain_error | DC gain error, untrimmed, both ranges | at most 3 % | 0.0784 % | 0.1503 % | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/dcgain/ss_hot_passives_low_g64_1 (worst), spec/dcgain/tt_g64_1 (typical) |
+| offset | worst input offset magnitude of the mismatch run, untrimmed, both ranges | at most 5 mV | 1.293 mV | 1.293 mV | tt g64=0 sample 29 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_0_sample_29 |
+| cmrr_x64 | CMRR at DC, x64, worst sample with resistor mismatch | at least 66 dB | 76.53 dB | 76.53 dB | tt g64=1 sample 14 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_1_sample_14 |
+| power | supply power at typical, from a transient | at most 2.2 mW | 2.065 mW | 2.065 mW | tt | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/power/tt |
+| function_tt | 1 kHz bridge signal through the whole channel, gain error at typical, both ranges | at most 3 % | 0.07777 % | 0.07777 % | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/tt_g64_1 |
+| function | 1 kHz bridge signal through the whole channel, gain error at every corner, both ranges | at most 3 % | 0.07777 % | 0.1493 % | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/ss_hot_passives_low_g64_1 (worst), spec/tran/tt_g64_1 (typical) |
+| startup | reference settled, counted from the start of a 10 us supply ramp | at most 20 us | 8.575 us | 10.19 us | ss_cold | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/startup/ss_cold (worst), spec/startup/tt (typical) |
+| model_bw_x64 | x64 bandwidth of the model against the transistors | at most 10 % | 0.2273 % | 0.3357 % | ss_cold | met | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_cold (worst), spec/model/tt (typical) |
+| noise_x64_typ (stretch) | input-referred noise at 10 kHz, x64, typical | at most 12 nV/rtHz | 14.03 nV/rtHz | 14.03 nV/rtHz | tt g64=1 | missed | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/noise/tt_g64_1 |
+| thd_x8 (stretch) | THD of a 1 Vpp, 1 kHz output at x8, on the model | at most -60 dBc | -114 dBc | -100.4 dBc | ss_hot_passives_low | met | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_hot_passives_low (worst), spec/model/tt (typical) |
 
 The op-amp core is also judged alone, as a unity-gain follower driving 3 pF at the bridge's 0.5 V common mode:
 
 | Row | Parameter | Limit | Typical | Worst | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| pm_unity | phase margin of the op-amp alone as a unity-gain follower driving 3 pF, at the bridge's 0.5 V common mode | at least 55 deg | 72.26 deg | 63.95 deg | ss_hot_passives_low | met | extracted hb_opamp | `signoff run signoff/hb_opamp.toml`, spec/unity/ss_hot_passives_low (worst), spec/unity/tt (typical) |
+| pm_unity | phase margin of the op-amp alone as a unity-gain follower driving 3 pF, at the bridge's 0.5 V common mode | at least 55 deg | 73.3 deg | 61.31 deg | ss_hot_passives_low | met | extracted hb_opamp | `signoff run signoff/hb_opamp.toml`, spec/unity/ss_hot_passives_low (worst), spec/unity/tt (typical) |
 
 ## Model against transistors
 
@@ -107,14 +159,14 @@ The behavioural model is the channel in real-number SystemVerilog, with every pa
 
 | Figure | Quantity | Source | tt | ss_cold | ss_hot | ff_cold | ss_hot_passives_low |
 |---|---|---|---|---|---|---|---|
-| bw64_khz | x64 bandwidth | model | 114 kHz | 92.95 kHz | 95.82 kHz | 143.5 kHz | 148.9 kHz |
-| bw64_spice_khz | x64 bandwidth | transistors, extracted hb_opamp | 115.2 kHz | 93.99 kHz | 96.74 kHz | 145.3 kHz | 150.7 kHz |
-| bw64_err_pct | x64 bandwidth error of the model | model | 1.079 % | 1.105 % | 0.951 % | 1.214 % | 1.229 % |
-| bw8_khz | x8 bandwidth | model | 912.2 kHz | 718.8 kHz | 747.3 kHz | 1187 kHz | 1268 kHz |
-| bw8_spice_khz | x8 bandwidth | transistors, extracted hb_opamp | 940.8 kHz | 745.1 kHz | 775.8 kHz | 1211 kHz | 1300 kHz |
-| noise_10k_nv | input-referred noise at 10 kHz | model | 12.85 nV/rtHz | 11.79 nV/rtHz | 14.24 nV/rtHz | 11.1 nV/rtHz | 13.32 nV/rtHz |
-| noise_spice_10k_nv | input-referred noise at 10 kHz | transistors, extracted hb_opamp | 13.19 nV/rtHz | 12.12 nV/rtHz | 14.47 nV/rtHz | 11.51 nV/rtHz | 13.67 nV/rtHz |
-| thd_x8_dbc | THD, 1 Vpp at 1 kHz, x8 | model | -109.9 dBc | -104.9 dBc | -101.7 dBc | -106 dBc | -97.49 dBc |
+| bw64_khz | x64 bandwidth | model | 107.2 kHz | 87.49 kHz | 90.12 kHz | 134.9 kHz | 141.2 kHz |
+| bw64_spice_khz | x64 bandwidth | transistors, extracted hb_opamp | 107.4 kHz | 87.79 kHz | 90.32 kHz | 135.2 kHz | 141.3 kHz |
+| bw64_err_pct | x64 bandwidth error of the model | model | 0.2273 % | 0.3357 % | 0.2191 % | 0.1917 % | 0.04591 % |
+| bw8_khz | x8 bandwidth | model | 867.9 kHz | 683.7 kHz | 716.6 kHz | 1120 kHz | 1225 kHz |
+| bw8_spice_khz | x8 bandwidth | transistors, extracted hb_opamp | 886 kHz | 701.9 kHz | 736.9 kHz | 1131 kHz | 1238 kHz |
+| noise_10k_nv | input-referred noise at 10 kHz | model | 13.71 nV/rtHz | 12.61 nV/rtHz | 15.2 nV/rtHz | 11.86 nV/rtHz | 14.27 nV/rtHz |
+| noise_spice_10k_nv | input-referred noise at 10 kHz | transistors, extracted hb_opamp | 14.03 nV/rtHz | 12.92 nV/rtHz | 15.4 nV/rtHz | 12.28 nV/rtHz | 14.59 nV/rtHz |
+| thd_x8_dbc | THD, 1 Vpp at 1 kHz, x8 | model | -114 dBc | -109.1 dBc | -102.8 dBc | -112.3 dBc | -100.4 dBc |
 | sim_diff_pct | bandwidth, Verilator against Icarus Verilog | model | 0 % | 0 % | 0 % | 0 % | 0 % |
 | Run | `signoff run signoff/hydrobridge.toml` | | spec/model/tt | spec/model/ss_cold | spec/model/ss_hot | spec/model/ff_cold | spec/model/ss_hot_passives_low |
 
@@ -131,10 +183,13 @@ The frequency response, noise density and THD spectrum at tt are plotted by tool
 The kit models no flicker noise in res_high_po, so every noise figure, on transistors and on the model, holds the resistors' thermal noise only. The behavioural model also leaves out the following (Behavioural model, What is not modelled):
 
 - The string's capacitance to the substrate, which delays a sense tap by about 3 deg at 1 MHz.
-- The folding nodes' poles, above 20 MHz, which the op-amp fit leaves out (its error on the open-loop gain is below 8% up to 10 MHz).
+- The bias port's other loads. The tail and the reference of the folding sinks and cascodes follow ibias too, which moves both sides of the pair alike and cancels at the first node but for the mirror's lag.
+- The mirror side's further nodes, between the loads, the mirror chopper and the mirror cascodes, whose poles are lumped into fm.
+- The input chopper's on-resistance (23 ohm at tt), below 1% of rin.
 - The first stage's large-signal curve, offset and slewing. The input pair sees only the loop's error, below 0.1 mV at the THD record's level.
 - The common-mode input capacitance of the op-amps.
 - Any voltage coefficient of res_high_po and flicker noise of res_high_po, neither of which the kit models.
+- The chopped mode. Each op-amp is characterised with its phase ports tied for phase 1, which is the continuous mode, and the model has no choppers, hb_clkgen or chopping ripple.
 
 ## Open items
 
@@ -142,5 +197,10 @@ These items stand open in the project's pending list.
 
 | Item | Reason |
 |---|---|
-| noise_x64_typ | stretch row, unmet after 1 of 3 attempts: 13.19 nV/rtHz at tt, x64, on the extracted op-amp and on the schematic alike (full signoff run and make noise-shares), against 12; the attempt with twice the pair area reached 10.76 on the schematic but cost the op-amp's margin at ss_hot_passives_low (doc/notes/opamp-noise-attempt-1.md), so it was not kept |
-| miller-plate-coupling | tool: the sign-off's Magic extraction with the kit's tech file counts metal4 over metal3 across hb_opamp's MIM array (808 fF from zero to out) although the capm plates shield it, so the extracted margins read about 2 deg high and the bandwidths about 4% low; tools/miller_plates.py stands in and gives pm_unity 61.97 deg at ss_hot_passives_low with that coupling taken out, against 55 |
+| hydrobridge:spec:chop_noise_1hz | unmet after 2 of 3 attempts: the estimate from .noise gives 16.3 to 19.3 nV/rtHz at 1 Hz, x64, on the extracted op-amp (sign-off run), against 15; the four folding cascodes alone give 12.5 nV/rtHz at tt, because gm1/g_fold is near 100 where the plan assumed 150 to 300; cascodes of 800 um2 reached 14.7 at tt and 16.5 at ss_hot on the schematic but left 58.9 deg of unity margin at ss_hot_passives_low, so they were not kept (doc/notes/chopped-mode.md) |
+| hydrobridge:spec:chop_offset | unmet after 2 of 3 attempts: the worst of 30 samples at tt, x64, on the extracted op-amp was 71.4 uV with input switches of w 48 and 69.8 uV with the kept w 24 (53.4 uV on the schematic), against 50; at x8, by make chop-zero-x8, the worst of 30 is 230.3 uV (26 outside); the input switches pump charge through the taps, which also puts +102 uV of nominal offset on the x8 range (doc/notes/chopped-mode.md) |
+| chop_offset_goal | stretch row, unmet: the worst of 30 samples lies far above 10 uV for the reason of chop_offset |
+| noise_x64_typ | stretch row, unmet after 1 of 3 attempts: 13.98 nV/rtHz at tt, x64, on the extracted op-amp, against 12; the chopped op-amp's larger cascode and load currents added 0.8 nV/rtHz to the 13.19 of the continuous design; the attempt with twice the pair area reached 10.76 on the schematic but cost the op-amp's margin at ss_hot_passives_low (doc/notes/opamp-noise-attempt-1.md), so it was not kept |
+| miller-plate-coupling | tool: the kit's Magic tech file puts capm on plane cap1, ordered after metal5, so the sign-off's extraction counts metal4 over metal3 across hb_opamp's MIM array (897 fF from zero to out) although the capm plates shield it, and the extracted margins read 1.1 to 2.2 deg high; tools/miller_plates.py stands in at every corner and gives pm_unity 59.18 deg at ss_hot_passives_low with that coupling taken out, against 55 |
+| channel-rc | the channel's configuration simulates the core's capacitance-only extraction in CI; its run on the resistance extraction (make signoff-rc) takes several CPU-hours and has not been completed; bw_x64 at ss_cold (86.54 kHz) and pm_oa1 at ss_hot_passives_low, x64 (64.68 deg) were run on it and meet their rows (doc/notes/opamp-layout.md) |
+| range-change-rc | the slow tail after a range change was seen on the first drawn core's extraction; on the redrawn core's merged capacitance-only extraction at ss_cold there is none (x64 to x8 settles to 0.1% in 1.25 us, x8 to x64 in 11.65 us, make range-change), and the same records on the resistance extraction did not finish within signoff's 30-minute limit a run, so the node of the old tail was not found |

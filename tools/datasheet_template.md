@@ -6,12 +6,15 @@ vout = ref + G (vinp - vinn)
 
 The channel is a two-op-amp instrumentation amplifier. One string of 128 identical res_high_po units sets the gain. The range switches are nfet pass gates in series with the op-amps' inverting inputs at sense taps of the string, so they carry no string current and their on-resistance does not enter the gain.
 
+With the static pin chop high, both op-amps chop their first stage at half the frequency of the chip's clock clk, which removes their offset and flicker noise from the band of a bridge sensor. With chop low the channel is a continuous amplifier and clk may run or stop.
+
 ## Features
 
 - Gain of 8 or 64, selected by one static pin.
 - Gain set by the ratio of matched res_high_po units in one Kelvin-sensed string.
 - Output and reference both driven, so that the ADC converts vout against ref.
 - Mid-rail reference buffer with an on-chip MIM decoupling capacitor.
+- Chopped mode, selected by one static pin, with the chopping phases made on chip from the ADC's clock.
 - Drawn op-amp core, with its input pair laid out as a common-centroid cross-quad.
 
 ## Ports of hb_top
@@ -22,6 +25,8 @@ The channel is a two-op-amp instrumentation amplifier. One string of 128 identic
 | vout | output | ref + G (vinp - vinn), for a sampling capacitor of the ADC |
 | ref | output | mid-rail reference, for the ADC's reference input |
 | g64 | input | static range select, 0 (vss) for x8, 1 (vdd) for x64 |
+| chop | input | static mode select, 0 (vss) for the continuous mode, 1 (vdd) for the chopped mode |
+| clk | input | clock at twice the chopping frequency, rail to rail, used while chop is high |
 | vdd | supply | positive supply |
 | vss | supply | ground |
 
@@ -51,9 +56,34 @@ The bridge has four 5 kohm arms and is excited from 1.0 V, so its outputs sit ne
            vss
 ```
 
+## Chopped mode
+
+Each op-amp has three choppers of four switches: at its inputs, between the fold nodes and the folding cascodes, and between the mirror loads and their cascodes. hb_clkgen divides clk by two on its rising edges, so each phase lasts half a chop period whatever clk's duty cycle, and drives both op-amps' switches make-before-break with an overlap of about 1 ns. While chop is low it holds phase 1, and the channel is the continuous amplifier. When chop falls during phase 2, phase 1 returns at once.
+
+| Clock input | Value |
+|---|---|
+| clk frequency | 2 MHz nominal, so fchop = 1 MHz |
+| clk duty cycle | any; each phase is one clk period |
+| clk levels | vss and vdd, driven through the chip's wiring (the benches use 1 kohm and 1 ns edges) |
+| chop | static; raising it while clk runs starts chopping at the next rising edge |
+
+fchop sets a trade. The residual offset from charge injection and from the edges' spikes grows with fchop, and the ripple falls with it. 1 MHz keeps the worst sample's ripple under the 100 mV that leaves the x8 full scale inside the output swing.
+
+The output carries a triangular ripple at fchop, of up to a few tens of mV peak to peak. The ADC must average whole chop periods, with a decimation filter that has a zero at fchop and is clocked from the same source as clk. Every figure of the chopped mode below is such a period average.
+
+The chopped mode's rows are the project's own. The noise rows are estimates from .noise with the choppers held in phase 1, folded by the chopping harmonics up to the 31st. They leave out charge injection noise and the switches' own flicker, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+{{chopped}}
+
+## Range change
+
+g64 is a static pin, but a system may still change it while running. The table gives the settling of vout - ref after a change at ss_cold under a 2 mV, 1 kHz input, against the same record already in the new range, as a share of the output step.
+
+{{range_change}}
+
 ## Layout
 
-The op-amp core, hb_opamp with its bias mirror, is drawn by the Magic script layout/hb_opamp.tcl from the kit's device generators (`make layout`), 418 by 305 um. The input pair is a common-centroid cross-quad of four half-width devices with dummies, beside the tail and its cascode in their own n-well. The Miller array of ten MIM units sits beside the second stage. The image is drawn from the GDS by tools/layout_png.py (`make layout-png`).
+The op-amp core, hb_opamp with its bias mirror and its three choppers, is drawn by the Magic script layout/hb_opamp.tcl from the kit's device generators (`make layout`), 325 by 278 um. The input pair is a common-centroid cross-quad of four half-width devices with dummies, in a well ringed by a wired vss ring, with the four input switches as one group beside it. The tail and its cascode sit in their own n-well. The supplies run as metal4 straps over each row, and the phase lines have their own tracks, shielded from the high-impedance nets and the inputs. The Miller array of eleven MIM units sits in a tier below the fold path. The image is drawn from the GDS by tools/layout_png.py (`make layout-png`).
 
 ![hb_opamp layout](hb_opamp_layout.png)
 

@@ -1,0 +1,83 @@
+# Chopped mode
+
+With chop high, each op-amp of the channel chops its first stage at fchop = 1 MHz, half of the chip's clock clk. Three choppers of four switches surround every device that sets the op-amp's offset and flicker noise: the input chopper (nfet) between inp, inn and the pair's gates gp1, gp2, the fold chopper (nfet) between the fold nodes and the folding cascodes' sources cs1, cs2, and the mirror chopper (pfet) between the mirror loads' drains md1, md2 and the pfet cascodes' sources lc1, lc2. hb_clkgen makes the four phase lines from clk, and holds phase 1 while chop is low, so the continuous mode is the chopped circuit with its switches held.
+
+| Phase | Input chopper | Fold chopper | Mirror chopper |
+|---|---|---|---|
+| 1 (ph1 high, ph1b low) | inp to gp1, inn to gp2 | fold1 to cs1, fold2 to cs2 | md1 to lc1, md2 to lc2 |
+| 2 (ph2 high, ph2b low) | inp to gp2, inn to gp1 | fold1 to cs2, fold2 to cs1 | md1 to lc2, md2 to lc1 |
+
+In both phases the signal from inp reaches first with the same sign, and the pair's, sinks' and loads' offset and flicker are modulated to fchop. The input and fold choppers of an op-amp share their phase lines, so their edges carry no skew relative to each other.
+
+## Sizing
+
+The folding cascodes carry 50 uA (26 uA before) at 400 um2 each (w 160, l 2.5), and the sinks grew by the same current to 125 uA. The mirror loads doubled with their current and were widened again (w 92), which lifts the mirror node and gives the folding cascode its headroom at ss, 85 C with low-corner passives. The mirror cascodes are w 480, l 1. The second stage carries 125 uA. The Miller capacitor has 11 units and the nulling resistor is l 8 (about 2.1 kohm).
+
+gm1/g_fold is read from the schematic's operating point in the unity follower: gm1 is the pair's transconductance on one side, g_fold the pair's output conductance plus the sink's, the latter divided by 1 + gm Rs for its degeneration. The switch resistances are 1/gds of one switch at the same point. The input switches' figures are those of the kept width, w 24 (see Residual offset).
+
+| Corner | gm1/g_fold | fold switch, ohm | fold switch over the cascode's 1/gm | input switch, ohm |
+|---|---|---|---|---|
+| tt | 100.8 | 16.2 | 1.5% | 45.6 |
+| ss_cold | 101.0 | 17.3 | 1.5% | 73.4 |
+| ss_hot | 95.4 | 46.5 | 3.5% | 91.4 |
+| ff_cold | 99.8 | 5.7 | 0.7% | not read |
+| ss_hot_passives_low | 86.0 | 51.2 | 4.9% | 91.4 |
+
+The plan put gm1/g_fold at 150 to 300. It is about 100, because the pair's own output conductance (6.1 uS a side at tt) is as large as the degenerated sink's. The least vds - vdsat of the signal-path devices over full scale is 60 mV (ss_cold), 65 mV (ff_cold) and 68 mV (ss_hot_passives_low), from the headroom bench on the schematic.
+
+## Design targets on the schematic
+
+Every figure below is from `signoff sim` with `--schematic`, in phase 1 unless marked. Phase 2 was run with the phase ports tied for it (the unity deck's copy and the loop_ph2 bench), and gave the same margins to 0.01 deg, since the schematic has no mismatch.
+
+| Figure | Target | Result |
+|---|---|---|
+| op-amp alone, unity, 3 pF, worst corner (ss_hot_passives_low), both phases | 65 deg | 65.98 deg with input switches of w 48, 65.41 deg with the kept w 24 |
+| op-amp alone, unity, tt / ss_cold / ss_hot / ff_cold | 65 deg | 78.87 / 83.40 / 74.32 / 77.73 deg |
+| OA1 loop at x64, ss_hot_passives_low, both phases | 65 deg | 69.05 deg |
+| bw_x64 at ss_cold | 88 kHz | 91.05 kHz |
+| power at tt, continuous / chopped | 2.2 mW | 2.065 / 2.071 mW |
+| noise at 10 kHz, x64, ss_hot, continuous | 20 nV/rtHz | 15.29 nV/rtHz |
+
+## Failures on the way
+
+The first cut (cascodes w 125, l 2, input switches w 30, Miller capacitor of 10 units) held only 63.2 deg of unity margin at ss_hot_passives_low against the old op-amp's 66.1. The input switches against the pair's gate capacitance cost about 1.2 deg (w 30 against w 120), and the larger fold nodes the rest. Wider input switches (w 48), shorter loads and an eleventh Miller unit brought it to 68.5 deg at an unchanged crossover, because the nulling zero, not the Miller capacitor, sets the crossover here. The input switches went back to w 24 later for the offset, at 0.6 deg.
+
+The first cut's cascodes gave 10.3 nV/rtHz each at 1 Hz, because gm1/g_fold was 75: the sinks sat 70 mV from the edge of saturation, where their output conductance is high. Lifting the cascode gate (xrcn l 36 to 44) moved 40 mV to the sinks and raised the ratio to 100, and 400 um2 took each cascode to 6.2 nV/rtHz at tt.
+
+## Chopped noise
+
+The estimate is described in `doc/notes/chop-noise-estimate.md`. On the schematic it gives 17.44 nV/rtHz at 1 Hz at tt and 18.89 at ss_hot, against the 15 of chop_noise_1hz, and the four folding cascodes alone give 12.5 nV/rtHz of it. The row is unmet.
+
+| Attempt | Change | 1 Hz, tt | 1 Hz, ss_hot | unity, ss_hot_passives_low | Kept |
+|---|---|---|---|---|---|
+| 1 | cascodes 400 um2, gm1/g_fold 100 | 17.44 | 18.89 | 65.98 deg | yes |
+| 2a | loads' degeneration halved and the cascode gate 30 mV higher (gm1/g_fold 110) | 16.83 | 19.24 | 68.23 deg | no |
+| 2b | cascodes 800 um2 (w 320, l 2.5) | 14.71 | 16.48 | 58.88 deg | no |
+
+Attempt 2b shows the trade: the cascodes' area sets their flicker, and their capacitance on the fold nodes sets the fold pole, so a larger cascode costs the margin at the fifth corner. Meeting 15 nV/rtHz at every corner needs gm1/g_fold near 200 with today's area, which the pair's own output conductance does not allow, or the cascodes inside the choppers. Each attempt was simulated with a copy of the cell in place of cells/hb_opamp.spice, through `signoff sim` on the schematic.
+
+## Residual offset
+
+The residual offset is the period-averaged (vout - ref)/G at zero input, x64, over ten chop periods after 10 us. On the schematic at tt the nominal run gives -19.2 uV, and the 30 mismatch samples lie from -57.0 to +33.0 uV (sigma 18.8 uV), so one sample of 30 exceeds the 50 uV of chop_offset (`signoff sim signoff/hydrobridge.toml chop_zero --corner tt --at g64=1 --samples 30 --schematic`). The ripple is 8.7 mV nominal and 54.4 mV for the worst sample, against 100.
+
+| Term | Cause | Figure |
+|---|---|---|
+| finite gain under the ladder current | OA1 and OA2 deliver the ladder's current from a finite loop gain, which chopping does not remove | -19.2 uV, the nominal run (no mismatch) |
+| g_fold delta | the cascode sources differ by delta in both phases; delta is -1.00 mV nominal in OA1 and -1.27 mV in OA2, because first (0.80 V) and mirror (0.95 V) load the two cascodes' drains differently, with 0.31 to 0.37 mV one sigma from mismatch | delta over gm1/g_fold: about 10 uV nominal, 3.5 uV one sigma |
+| 4 fchop C_fold delta | each edge moves both fold capacitances the same way | not measured apart; an estimate with about 2 pF on each fold node gives 8 uV at a delta of 1 mV |
+| 2 fchop t_ov gm delta | the overlap ties the cascode sources together | under 0.1 uV at 1 ns of overlap |
+| charge injection mismatch | the input switches' charge into the bridge's 2.5 kohm and the tap | part of the sampled spread, not measured apart |
+| measured | | worst of 30: 57.0 uV, schematic |
+
+## Attempts on the residual offset
+
+The chopped mode moves the nominal offset at zero input, on the schematic at tt, from -6.6 uV (the same record with chop low) to -19.2 uV at x64 and to +173.9 uV at x8. The x8 figure follows the input switches' size (w 48: 173.9 uV, w 24: 101.7 uV), while the fold and mirror switches barely move it (fold at half width: 181.2 uV, mirror at half width: 190.3 uV). The input switches pump charge between the two inputs through the pair's gates, which each input reaches in turn, so a DC current flows through the bridge's 2.5 kohm and the tap, and the x8 tap's 3.5 kohm against the x64 tap's 0.5 kohm makes the x8 offset about ten times larger.
+
+| Attempt | Change | Worst of 30, x64, schematic | Worst of 30, x64, extracted | Kept |
+|---|---|---|---|---|
+| 1 | input switches w 48 | 57.0 uV | 71.4 uV (sign-off run) | no |
+| 2 | input switches w 24 (46 ohm at tt, 73 at ss_cold) | 53.4 uV | in the README's results | yes |
+
+Longer folding cascodes at the same area (l 3.5 and 5) lower delta from 1.14 to 0.95 and 0.84 mV but leave the nominal offset at -19.3 and -20.7 uV, and narrower mirror loads at -21.1 uV, so none was kept. The x8 offset over 30 samples is run by `make chop-zero-x8` and recorded in the README. A compensating dummy switch on each gate node, or complementary input switches, would remove most of the pumped charge and is the next attempt.
+
+delta was read from the operating points of the continuous mode at zero input (30 samples and the nominal run, tt, schematic) by a short deck that is not kept. The systematic delta, which the plan did not budget, is the largest term after the finite gain. Equal drain voltages on the two folding cascodes (first and mirror) would remove it.
