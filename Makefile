@@ -72,9 +72,10 @@ LISTING = mkdir -p build/listings && rm -f build/listings/$(1).log && status=0 &
 	done; cat build/listings/$(1).log; \
 	test $$status = 0 && ! grep -q Error build/listings/$(1).log
 
-# range change under a 1 kHz signal at ss_cold in both directions, on the extracted op-amp
-range-change: cells netlist
-	@$(call RECORD,range_change,signoff sim $(CONFIG) range_change --corner ss_cold --at g64=0$(COMMA)1 --out build/signoff/range_change)
+# range change under a 1 kHz signal at ss_cold in both directions, on the op-amp's extraction with
+# wire resistance; each record takes about an hour of one core
+range-change: cells layout
+	@$(call RECORD,range_change_rc,signoff sim $(CONFIG) range_change --corner ss_cold --at g64=0$(COMMA)1 -D parasitics=rc -D extracted= -j 2 --out build/signoff/range_change_rc)
 
 # the chopped offset at x8 over the 30 mismatch samples, which CI leaves to this target
 chop-zero-x8: cells netlist
@@ -102,10 +103,11 @@ netlist: layout
 	signoff extract $(CONFIG) -D parasitics=c -D extracted= hb_opamp --to build/extracted/magic > build/layout/extract.log 2>&1 || { tail -5 build/layout/extract.log; exit 1; }
 	python3 tools/merge_fingers.py build/extracted/magic/hb_opamp.spice > build/extracted/hb_opamp_merged.spice
 
-# the whole channel configuration on Magic's extraction with wire resistance, unmerged, outside CI
+# the channel's locked rows on Magic's extraction with wire resistance, unmerged, outside CI
 # because it takes several CPU-hours; its log is kept in build/records/signoff_rc.log
-signoff-rc: cells netlist
-	@$(call RECORD,signoff_rc,signoff run $(CONFIG) -D parasitics=rc -D extracted= --out build/signoff/hydrobridge_rc)
+RC_JOBS ?= 4
+signoff-rc: cells layout
+	@$(call RECORD,signoff_rc,signoff run rc/hydrobridge_rc.toml -j $(RC_JOBS) --out build/signoff/hydrobridge_rc)
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/hb_opamp.gds doc/hb_opamp_layout.png

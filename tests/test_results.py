@@ -107,3 +107,20 @@ def test_model_row_is_the_models(tmp_path):
     })
     line = row_line(results.table(tmp_path, limits, "hydrobridge"), "model_bw_x64")
     assert "2.7 %" in line and "| ss_cold |" in line and "| model |" in line
+
+
+WIRED = ("* The cells of bench {bench}\n* hb_opamp, extracted by Magic\n.subckt hb_opamp a b\n"
+         "Rw0 a__1 a__2 12.5\nX0 a b a b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+         "* hb_ladder\n.subckt hb_ladder a b\nR1 a b 1k\n.ends\n")
+
+
+def test_wire_resistance_is_named(tmp_path):
+    # the ladder's plain resistor after the extracted cell must not mark the extraction as resistive
+    limits = make_run(tmp_path, [("pm_oa1", "tt g64=1", 80.5), ("noise_x64", "tt g64=1", 13.0)], {
+        ("loop", "tt_g64_1"): WIRED,
+        ("noise", "tt_g64_1"): EXTRACTED + "* hb_ladder\n.subckt hb_ladder a b\nR1 a b 1k\n.ends\n",
+    })
+    text = results.table(tmp_path, limits, "hydrobridge_rc", "rc/hydrobridge_rc.toml")
+    assert "| extracted hb_opamp with wire resistance |" in row_line(text, "pm_oa1")
+    assert "`signoff run rc/hydrobridge_rc.toml`" in row_line(text, "pm_oa1")
+    assert "| extracted hb_opamp |" in row_line(text, "noise_x64")

@@ -3,6 +3,7 @@
 
 Run from the project's root after `signoff run signoff/NAME.toml`: python3 tools/results.py NAME [LIMITS],
 where LIMITS names another limits file that the configuration includes (chop for the chopped rows).
+A configuration outside signoff/ is named by its path (rc/hydrobridge_rc.toml hydrobridge).
 
 The worst value of each row comes from the run's spec/values.csv. Its source comes from the
 cells.spice of the run folder that gave that value, where signoff marks every cell that Magic
@@ -61,6 +62,13 @@ def run_folder(run_root, bench, where):
     return Path(run_root, "spec", bench, re.sub(r"[ =]", "_", where))
 
 
+def has_wire_resistance(text, cell):
+    """True when the listed netlist of an extracted cell holds plain R elements, which only wires give,
+    since the kit's resistors are subcircuits."""
+    block = text.split(f"* {cell}, extracted by", 1)[1].split("\n* ", 1)[0]
+    return re.search(r"^R\S*\s", block, re.MULTILINE) is not None
+
+
 def source_of(folder):
     path = Path(folder, "cells.spice")
     try:
@@ -70,7 +78,10 @@ def source_of(folder):
     if not text.startswith("* The cells of bench"):
         raise ResultsError(f"{path}: not a cell listing written by signoff")
     extracted = sorted(set(EXTRACTED.findall(text)))
-    return "extracted " + ", ".join(extracted) if extracted else "schematic"
+    if not extracted:
+        return "schematic"
+    return "extracted " + ", ".join(
+        cell + (" with wire resistance" if has_wire_resistance(text, cell) else "") for cell in extracted)
 
 
 def worst(row, entries):
@@ -85,7 +96,7 @@ def limit_text(row):
     return f"{row['max']} max" if "max" in row else f"{row['min']} min"
 
 
-def table(run_root, limits_path, config):
+def table(run_root, limits_path, config, config_path=None):
     rows = load_rows(limits_path)
     values = load_values(run_root)
     lines = ["| Row | Limit | Worst | Where | Source | Run |", "|---|---|---|---|---|---|"]
@@ -98,7 +109,7 @@ def table(run_root, limits_path, config):
             continue
         where, value = worst(row, entries)
         folder = run_folder(run_root, bench, where)
-        run = f"`signoff run signoff/{config}.toml`, {folder.relative_to(run_root)}"
+        run = f"`signoff run {config_path or f'signoff/{config}.toml'}`, {folder.relative_to(run_root)}"
         source = "model" if row["figure"].startswith("model.") else source_of(folder)
         lines.append(f"| {name} | {limit_text(row)} {row.get('unit', '')} | {value:.4g} {row.get('unit', '')} "
                      f"| {where} | {source} | {run} |")
@@ -107,11 +118,13 @@ def table(run_root, limits_path, config):
 
 def main():
     if len(sys.argv) not in (2, 3):
-        sys.exit("usage: results.py NAME [LIMITS] (after signoff run signoff/NAME.toml; LIMITS names signoff/LIMITS.limits.toml, NAME by default)")
-    config = sys.argv[1]
+        sys.exit("usage: results.py NAME|CONFIG.toml [LIMITS] (after signoff run signoff/NAME.toml or CONFIG.toml; "
+                 "LIMITS names signoff/LIMITS.limits.toml, NAME by default)")
+    config_path = sys.argv[1] if sys.argv[1].endswith(".toml") else None
+    config = Path(config_path).stem if config_path else sys.argv[1]
     limits = sys.argv[2] if len(sys.argv) == 3 else config
     try:
-        print(table(Path("build/signoff", config), Path("signoff", f"{limits}.limits.toml"), config))
+        print(table(Path("build/signoff", config), Path("signoff", f"{limits}.limits.toml"), config, config_path))
     except ResultsError as error:
         print(f"Error: {error}", file=sys.stderr)
         sys.exit(1)
