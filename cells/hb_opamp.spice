@@ -8,7 +8,10 @@ xnsrc vcn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=3 ad=23.2 as=23
 * xrcn lifts the folding cascode gate 0.22 v above vbn, which sets the sink vds
 xrcn vcn vbn vss sky130_fd_pr__res_high_po w=0.69 l=44
 xnref vbn vbn sref vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrsref sref vss vss sky130_fd_pr__res_high_po w=0.69 l=45
+* the degeneration is split at 73% of sref for the input cascode gate, and the extra head is
+* taken off the body, which leaves vbn as before
+xrsref sref vcin vss sky130_fd_pr__res_high_po w=0.69 l=11.3
+xrcin vcin vss vss sky130_fd_pr__res_high_po w=0.69 l=32.55
 
 * tail cascode gate, quarter unit, 0.2 v below the diode
 xprep prep prep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -36,10 +39,18 @@ xsi4 gp1 ph2 inn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd
 
 * input pair, gm/id 13, 0.98 mS a side, 1560 um2 a side for flicker
 * n-well on the common source
-xin1a fold1 gp1 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
-xin1b fold1 gp1 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
-xin2a fold2 gp2 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
-xin2b fold2 gp2 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
+xin1a pd1 gp1 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
+xin1b pd1 gp1 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
+xin2a pd2 gp2 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
+xin2b pd2 gp2 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
+
+* input cascodes, inside the choppers, so their own flicker is chopped
+* they divide the pair's output conductance by their gain, which puts gm1/g_fold at 274 at tt and
+* 169 at ss 85 c with low-corner passives (106 and 90 without them)
+* vcin tracks the pair's source over the corners and splits the room between pair and cascode,
+* 86 and 66 mV over vdsat at ss 85 c with low-corner passives; they share the pair's n-well
+xcin1 fold1 vcin pd1 common sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=4 ad=34.8 as=34.8 pd=241.16 ps=241.16
+xcin2 fold2 vcin pd2 common sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=4 ad=34.8 as=34.8 pd=241.16 ps=241.16
 
 * folding sinks, 10.8 units, 125 uA: the pair's 75 uA and 50 uA for the cascode
 * l 8 and 2k of degeneration cut the sinks' own flicker at the folds; the kit models no flicker in
@@ -57,8 +68,7 @@ xsf3 fold1 ph2 cs2 vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=4 ad=10.44 as=10.4
 xsf4 fold2 ph2 cs1 vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=4 ad=10.44 as=10.44 pd=73.16 ps=73.16
 
 * folding cascodes, 400 um2 at 50 uA
-* they sit outside the choppers, so their flicker reaches the input times g_fold/gm1, which the
-* operating point puts at 1/101 at tt and 1/86 at ss 85 c with low-corner passives
+* they sit outside the choppers, so their flicker reaches the input times g_fold/gm1
 xcn1 first vcn cs1 vss sky130_fd_pr__nfet_01v8 w=160 l=2.5 nf=8 ad=23.2 as=23.2 pd=162.32 ps=162.32
 xcn2 mirror vcn cs2 vss sky130_fd_pr__nfet_01v8 w=160 l=2.5 nf=8 ad=23.2 as=23.2 pd=162.32 ps=162.32
 
