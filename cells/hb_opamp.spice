@@ -8,10 +8,10 @@ xnsrc vcn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=3 ad=23.2 as=23
 * xrcn lifts the folding cascode gate 0.22 v above vbn, which sets the sink vds
 xrcn vcn vbn vss sky130_fd_pr__res_high_po w=0.69 l=44
 xnref vbn vbn sref vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* the degeneration is split at 73% of sref for the input cascode gate, and the extra head is
-* taken off the body, which leaves vbn as before
-xrsref sref vcin vss sky130_fd_pr__res_high_po w=0.69 l=11.3
-xrcin vcin vss vss sky130_fd_pr__res_high_po w=0.69 l=32.55
+* the degeneration is tapped at 77% of sref for the input cascode gate, which then tracks the
+* reference over the corners; l 43.85 in all leaves vbn within 0.2 mV of the undivided l 45
+xrsref sref vcin vss sky130_fd_pr__res_high_po w=0.69 l=10.3
+xrcin vcin vss vss sky130_fd_pr__res_high_po w=0.69 l=33.55
 
 * tail cascode gate, quarter unit, 0.2 v below the diode
 xprep prep prep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -45,10 +45,12 @@ xin2a pd2 gp2 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.2
 xin2b pd2 gp2 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
 
 * input cascodes, inside the choppers, so their own flicker is chopped
-* they divide the pair's output conductance by their gain, which puts gm1/g_fold at 274 at tt and
-* 169 at ss 85 c with low-corner passives (106 and 90 without them)
-* vcin tracks the pair's source over the corners and splits the room between pair and cascode,
-* 86 and 66 mV over vdsat at ss 85 c with low-corner passives; they share the pair's n-well
+* they divide the pair's output conductance by their gain, so gm1/g_fold is 273 at tt, 275 at
+* ss_cold, 230 at ss_hot, 251 at ff_cold and 168 at ss_hot_passives_low (106 and 90 without them)
+* w 240 is the least that meets the chopped noise at ss_hot_passives_low; their drains load the
+* fold nodes, and w 320 cost 0.7 deg of unity margin there
+* 81 mV for the pair and 71 mV for the cascode over vdsat at ss_hot_passives_low
+* they stand in the pair's n-well, body on the common source
 xcin1 fold1 vcin pd1 common sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=4 ad=34.8 as=34.8 pd=241.16 ps=241.16
 xcin2 fold2 vcin pd2 common sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=4 ad=34.8 as=34.8 pd=241.16 ps=241.16
 
