@@ -11,6 +11,13 @@ TAPS = {0: "ref", 56: "t8l", 63: "t64l", 64: "v1", 65: "t64h", 72: "t8h", 128: "
 SUB_W = 5.73
 SUB_L = 7.54
 
+# the two units either side of v1 carry the ladder's common-mode current into oa1, and their mismatch
+# is most of the x64 offset spread, which chopping cannot remove. They have 4.3 times the area, and l
+# is chosen for the same 500 ohm at tt, so the kit's width terms leave them within 0.2% elsewhere.
+CENTRE_UNITS = {64, 65}
+CENTRE_W = 11.46
+CENTRE_L = 16.35
+
 # lead capacitor side in um, for about 7 x 2.6 pF at 2 fF/um2
 LEAD_SIDE = 95
 
@@ -49,9 +56,10 @@ def main():
     lines = [HEAD.replace("{LEAD}", str(LEAD_SIDE))]
     for unit in range(1, UNITS + 1):
         low, high, middle = node(unit - 1), node(unit), f"m{unit}"
+        width, length = (CENTRE_W, CENTRE_L) if unit in CENTRE_UNITS else (SUB_W, SUB_L)
         for half, (start, end) in enumerate([(low, middle), (middle, high)]):
             for branch in "ab":
-                lines.append(f"xr{unit}{'lh'[half]}{branch} {start} {end} vss sky130_fd_pr__res_high_po w={SUB_W} l={SUB_L}")
+                lines.append(f"xr{unit}{'lh'[half]}{branch} {start} {end} vss sky130_fd_pr__res_high_po w={width} l={length}")
     lines.append(".ends hb_ladder")
     print("\n".join(lines))
 

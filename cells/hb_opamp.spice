@@ -34,6 +34,15 @@ xsi2 gp2 ph1 inn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd
 xsi3 gp2 ph2 inp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsi4 gp1 ph2 inn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
+* gate-node dummies on the complementary phases, source and drain tied
+* they take back the charge that each input switch leaves on gp1 and gp2, which the chopper would
+* otherwise pump between the inputs into the tap resistance
+* w 18 puts the nominal x8 offset nearest zero at tt (none: +102 uv, w 12: +30, w 24: -37)
+xdi1 gp1 ph1b gp1 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdi2 gp2 ph1b gp2 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdi3 gp2 ph2b gp2 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdi4 gp1 ph2b gp1 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
 * input pair, gm/id 13, 0.98 mS a side, 1560 um2 a side for flicker
 * n-well on the common source
 xin1a fold1 gp1 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
