@@ -25,6 +25,10 @@ set devices {
     {xsink2  nfet_01v8     260   8    10 {fold2 vbn ns2 vss}}
     {xrs1    res_high_po   5.73  34   1  {ns1 vss}}
     {xrs2    res_high_po   5.73  34   1  {ns2 vss}}
+    {xdi1    nfet_01v8     18    0.15 2  {gp1 ph1b gp1 vss}}
+    {xdi2    nfet_01v8     18    0.15 2  {gp2 ph1b gp2 vss}}
+    {xdi3    nfet_01v8     18    0.15 2  {gp2 ph2b gp2 vss}}
+    {xdi4    nfet_01v8     18    0.15 2  {gp1 ph2b gp1 vss}}
     {xsi1    nfet_01v8     24    0.15 2  {gp1 ph1 inp vss}}
     {xsi2    nfet_01v8     24    0.15 2  {gp2 ph1 inn vss}}
     {xsi3    nfet_01v8     24    0.15 2  {gp2 ph2 inp vss}}
@@ -119,7 +123,7 @@ proc hang {inst outline y} {
 # riser is metal3 from its device to its own band, so the two rows never cross; a net used on both
 # sides gets one jumper between its two tracks
 set pfet_row {xdiode xnsrc xprep xlrep xrlrep xtail xcasc xin1a xin1b xin2a xin2b
-    xsi1 xsi2 xsi3 xsi4 xrl1 xrl2 xsm1 xsm2 xsm3 xsm4 xld1 xld2 xcp1 xcp2 xload}
+    xsi1 xsi2 xsi3 xsi4 xdi1 xdi2 xdi3 xdi4 xrl1 xrl2 xsm1 xsm2 xsm3 xsm4 xld1 xld2 xcp1 xcp2 xload}
 set side_nets(pfet) {common vss}
 set side_nets(nfet) {}
 foreach row $devices {
@@ -528,7 +532,8 @@ set x [expr {max([lindex $casc 2], [lindex $tail 2]) + 4.0}]
 # input pair, a cross-quad of one-row halves with dummies in its own well on the common source,
 # above the input chopper, and a vss ring round the well
 lassign $dev(xsi1) device w l nf nets
-set chopper_top [expr {$pfet_base + $w / $nf + 1.57}]
+lassign $dev(xdi1) device dummy_w l dummy_nf nets
+set chopper_top [expr {$pfet_base + $w / $nf + $dummy_w / $dummy_nf + 2 * 1.57 + 3.0}]
 set pair_base [expr {$chopper_top + 5.0}]
 set pair_left [expr {$x + 2.0}]
 set lower [abutted {{dummy xdum1} {xin2b xin2b 1 1} {xin1b xin1b 1 1} {dummy xdum2}} $pair_left $pair_base pfet]
@@ -547,23 +552,29 @@ rect metal2 [expr {$ring_x - 0.3}] [expr {$py0 - 2.1}] [expr {$ring_x + 0.3}] [e
 riser vss $ring_x [list [expr {$py0 - 1.8}]]
 
 # input chopper below the pair, mirrored about the pair's axis so that inp and inn see the same
-# wiring: xsi1 and xsi3 on inp to the left, xsi4 and xsi2 on inn to the right
+# wiring: xsi1 and xsi3 on inp to the left, xsi4 and xsi2 on inn to the right, each switch with
+# the gate-node dummy that takes back its charge right over it
 set x [expr {$pair_axis - 2.0 * ([part_width xsi1 1] + 4.0)}]
-foreach name {xsi1 xsi3} {set x [single $name $x $pfet_base pfet]}
-set mirrored 1
-foreach name {xsi4 xsi2} {set x [single $name $x $pfet_base pfet]}
+foreach name {xsi1 xsi3 xsi4 xsi2} dummy_name {xdi1 xdi3 xdi4 xdi2} {
+    if {$name eq "xsi4"} {set mirrored 1}
+    set left $x
+    set x [single $name $x $pfet_base pfet]
+    single $dummy_name $left [expr {[lindex $last_span 3] + 3.0}] pfet
+}
 set mirrored 0
 set x [expr {$px1 + 6.0}]
 
-# pfet cascodes in A B B A over the folding cascodes, then the mirror chopper, the loads in
-# A B B A with their degeneration resistors over them, and the replica that sets the cascode gate
+# mirror chopper, pfet cascodes in A B B A over the folding cascodes, the loads in A B B A with
+# their degeneration resistors over them, and the replica that sets the cascode gate; the mirror
+# chopper stands left of the cascodes because the ph1b and ph2b tracks run from it to the input
+# chopper's dummies, and beyond the cascodes they would cross the risers of first and mirror
 set mirror_left $x
-set cascodes [abutted {{xcp1 xcp1_1 2 4} {xcp2 xcp2_1 2 4} {xcp2 xcp2_2 2 4} {xcp1 xcp1_2 2 4}} $x $pfet_base pfet]
+foreach name {xsm1 xsm3 xsm4 xsm2} {set x [single $name $x $pfet_base pfet]}
+set cascodes [abutted {{xcp1 xcp1_1 2 4} {xcp2 xcp2_1 2 4} {xcp2 xcp2_2 2 4} {xcp1 xcp1_2 2 4}} [expr {$x + 1.0}] $pfet_base pfet]
 set cascode_span [span $cascodes]
 wire_ring vdd [lindex $cascode_span 0] [lindex $cascode_span 2] [lindex $cascode_span 3]
-set x [expr {[lindex $cascode_span 2] + 2.0}]
-foreach name {xsm1 xsm3 xsm4 xsm2} {set x [single $name $x $pfet_base pfet]}
-set loads [abutted {{xld1 xld1_1 2 1 2} {xld2 xld2_1 2 1 2} {xld2 xld2_2 2 1 2} {xld1 xld1_2 2 1 2}} [expr {$x + 1.0}] $pfet_base pfet]
+set x [expr {[lindex $cascode_span 2] + 3.0}]
+set loads [abutted {{xld1 xld1_1 2 1 2} {xld2 xld2_1 2 1 2} {xld2 xld2_2 2 1 2} {xld1 xld1_2 2 1 2}} $x $pfet_base pfet]
 set load_span [span $loads]
 wire_ring vdd [lindex $load_span 0] [lindex $load_span 2] [lindex $load_span 3]
 set x [expr {[lindex $load_span 2] + 2.0}]
