@@ -584,9 +584,11 @@ set pair_axis [expr {($px0 + $px1) / 2.0}]
 
 # input chopper below the pair, mirrored about the pair's axis so that inp and inn see the same
 # wiring: xsi1 and xsi3 on inp to the left, xsi4 and xsi2 on inn to the right, each switch with
-# the gate-node dummy that takes back its charge right over it; the group is placed ahead of the
-# input cascodes, whose risers pass over it, to keep its narrow riser places free
-set x [expr {$pair_axis - 2.0 * ([part_width xsi1 1] + 4.0)}]
+# the gate-node dummy that takes back its charge right over it; the group is centred on the
+# quarter micron nearest the axis, where the 0.5 um riser grid is symmetric, so that its risers
+# mirror too, and it is placed ahead of the input cascodes, whose risers pass over it, to keep its
+# narrow riser places free
+set x [expr {round($pair_axis * 4.0) / 4.0 - 2.0 * ([part_width xsi1 1] + 4.0)}]
 foreach name {xsi1 xsi3 xsi4 xsi2} dummy_name {xdi1 xdi3 xdi4 xdi2} {
     if {$name eq "xsi4"} {set mirrored 1}
     set left $x
