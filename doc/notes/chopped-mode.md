@@ -11,19 +11,19 @@ In both phases the signal from inp reaches first with the same sign, and the pai
 
 ## Sizing
 
-The folding cascodes carry 50 uA (26 uA before) at 400 um2 each (w 160, l 2.5), and the sinks grew by the same current to 125 uA. The mirror loads doubled with their current and were widened again (w 92), which lifts the mirror node and gives the folding cascode its headroom at ss, 85 C with low-corner passives. The mirror cascodes are w 480, l 1. The second stage carries 125 uA. The Miller capacitor has 11 units and the nulling resistor is l 8 (about 2.1 kohm).
+The pair's drains reach the fold nodes through pfet input cascodes (xcin1, xcin2, w 240, l 1), which stand between the choppers in the pair's n-well, so their own flicker is chopped. Their gate vcin is a tap at 77% of the nfet reference's degeneration (xrsref and xrcin), which tracks the pair's source over the corners. The folding cascodes carry 50 uA (26 uA before) at 400 um2 each (w 160, l 2.5), and the sinks grew by the same current to 125 uA. The mirror loads doubled with their current and were widened again (w 92), which lifts the mirror node and gives the folding cascode its headroom at ss, 85 C with low-corner passives. The mirror cascodes are w 480, l 1. The second stage carries 125 uA. The Miller capacitor has 11 units and the nulling resistor is l 8 (about 2.1 kohm).
 
-gm1/g_fold is read from the schematic's operating point in the unity follower: gm1 is the pair's transconductance on one side, g_fold the pair's output conductance plus the sink's, the latter divided by 1 + gm Rs for its degeneration. The switch resistances are 1/gds of one switch at the same point. The input switches' figures are those of the kept width, w 24 (see Residual offset).
+gm1/g_fold is read from the schematic's operating point in the unity follower: gm1 is the pair's transconductance on one side, g_fold the conductance that the folding cascode's source sees, the pair's output conductance divided by the input cascode's gain plus the sink's divided by 1 + gm Rs for its degeneration. The switch resistances are 1/gds of one switch at the same point, read before the input cascodes were added, which changed no switch's current. The input switches' figures are those of the kept width, w 24 (see Residual offset).
 
-| Corner | gm1/g_fold | fold switch, ohm | fold switch over the cascode's 1/gm | input switch, ohm |
-|---|---|---|---|---|
-| tt | 100.8 | 16.2 | 1.5% | 45.6 |
-| ss_cold | 101.0 | 17.3 | 1.5% | 73.4 |
-| ss_hot | 95.4 | 46.5 | 3.5% | 91.4 |
-| ff_cold | 99.8 | 5.7 | 0.7% | not read |
-| ss_hot_passives_low | 86.0 | 51.2 | 4.9% | 91.4 |
+| Corner | gm1/g_fold | without the input cascodes | fold switch, ohm | fold switch over the cascode's 1/gm | input switch, ohm |
+|---|---|---|---|---|---|
+| tt | 273 | 100.8 | 16.2 | 1.5% | 45.6 |
+| ss_cold | 275 | 101.0 | 17.3 | 1.5% | 73.4 |
+| ss_hot | 230 | 95.4 | 46.5 | 3.5% | 91.4 |
+| ff_cold | 251 | 99.8 | 5.7 | 0.7% | not read |
+| ss_hot_passives_low | 168 | 86.0 | 51.2 | 4.9% | 91.4 |
 
-The plan put gm1/g_fold at 150 to 300. It is about 100, because the pair's own output conductance (6.1 uS a side at tt) is as large as the degenerated sink's. The least vds - vdsat of the signal-path devices over full scale is 60 mV (ss_cold), 65 mV (ff_cold) and 68 mV (ss_hot_passives_low), from the headroom bench on the schematic.
+The plan put gm1/g_fold at 150 to 300. Without the input cascodes it was about 100, because the pair's own output conductance (6.1 uS a side at tt) is as large as the degenerated sink's. The input cascodes divide it by their gain, and the degenerated sink then sets g_fold. The pair keeps 81 mV and the input cascode 71 mV over vdsat at ss_hot_passives_low, and the least margin of the signal path over full scale is still 60 mV, at ss_cold, set by the tail (headroom bench on the schematic). The least vds - vdsat of the signal-path devices over full scale is 60 mV (ss_cold), 65 mV (ff_cold) and 68 mV (ss_hot_passives_low), from the headroom bench on the schematic.
 
 ## Design targets on the schematic
 
@@ -31,8 +31,8 @@ Every figure below is from `signoff sim` with `--schematic`, in phase 1 unless m
 
 | Figure | Target | Result |
 |---|---|---|
-| op-amp alone, unity, 3 pF, worst corner (ss_hot_passives_low), both phases | 65 deg | 65.98 deg with input switches of w 48, 65.41 deg with the kept w 24 |
-| op-amp alone, unity, tt / ss_cold / ss_hot / ff_cold | 65 deg | 78.87 / 83.40 / 74.32 / 77.73 deg |
+| op-amp alone, unity, 3 pF, worst corner (ss_hot_passives_low), both phases | 65 deg | 65.98 deg with input switches of w 48, 65.41 deg with the kept w 24, 65.12 deg with the input cascodes |
+| op-amp alone, unity, tt / ss_cold / ss_hot / ff_cold, with the input cascodes | 65 deg | 77.36 / 81.03 / 73.83 / 76.01 deg |
 | OA1 loop at x64, ss_hot_passives_low, both phases | 65 deg | 69.05 deg |
 | bw_x64 at ss_cold | 88 kHz | 91.05 kHz |
 | power at tt, continuous / chopped | 2.2 mW | 2.065 / 2.071 mW |
@@ -46,15 +46,18 @@ The first cut's cascodes gave 10.3 nV/rtHz each at 1 Hz, because gm1/g_fold was 
 
 ## Chopped noise
 
-The estimate is described in `doc/notes/chop-noise-estimate.md`. On the schematic it gives 17.44 nV/rtHz at 1 Hz at tt and 18.89 at ss_hot, against the 15 of chop_noise_1hz, and the four folding cascodes alone give 12.5 nV/rtHz of it. The row is unmet.
+The estimate is described in `doc/notes/chop-noise-estimate.md`. Before the input cascodes it gave 17.44 nV/rtHz at 1 Hz at tt and 18.89 at ss_hot on the schematic, against the 15 of chop_noise_1hz, and the four folding cascodes, which sit outside the choppers, gave 12.5 nV/rtHz of it. Their flicker reaches the input times g_fold/gm1, so the row asks for gm1/g_fold or for the cascodes' area.
 
-| Attempt | Change | 1 Hz, tt | 1 Hz, ss_hot | unity, ss_hot_passives_low | Kept |
-|---|---|---|---|---|---|
-| 1 | cascodes 400 um2, gm1/g_fold 100 | 17.44 | 18.89 | 65.98 deg | yes |
-| 2a | loads' degeneration halved and the cascode gate 30 mV higher (gm1/g_fold 110) | 16.83 | 19.24 | 68.23 deg | no |
-| 2b | cascodes 800 um2 (w 320, l 2.5) | 14.71 | 16.48 | 58.88 deg | no |
+| Attempt | Change | 1 Hz, tt | 1 Hz, ss_hot | 1 Hz, ss_hot_passives_low | unity, ss_hot_passives_low | Kept |
+|---|---|---|---|---|---|---|
+| 1 | folding cascodes 400 um2, gm1/g_fold 100 | 17.44 | 18.89 | 19.34 | 65.98 deg | yes |
+| 2a | loads' degeneration halved and the cascode gate 30 mV higher (gm1/g_fold 110) | 16.83 | 19.24 | not run | 68.23 deg | no |
+| 2b | folding cascodes 800 um2 (w 320, l 2.5) | 14.71 | 16.48 | not run | 58.88 deg | no |
+| 3 | pfet input cascodes w 240, l 1, gate at 77% of sref (gm1/g_fold 273) | 13.11 | 14.55 | 14.98 | 65.12 deg | yes |
 
-Attempt 2b shows the trade: the cascodes' area sets their flicker, and their capacitance on the fold nodes sets the fold pole, so a larger cascode costs the margin at the fifth corner. Meeting 15 nV/rtHz at every corner needs gm1/g_fold near 200 with today's area, which the pair's own output conductance does not allow, or the cascodes inside the choppers. Each attempt was simulated with a copy of the cell in place of cells/hb_opamp.spice, through `signoff sim` on the schematic.
+Attempt 2b showed the trade: the folding cascodes' area sets their flicker, and their capacitance on the fold nodes sets the fold pole, so a larger cascode costs the margin at the fifth corner. Attempt 3 raises gm1/g_fold instead, with a cascode on the pair's drains inside the choppers, which divides the pair's output conductance by its gain. Everything outside the folding cascodes (the pair, sinks, resistors, the ladder, the mirror cascodes and the bias) gives 11.1 to 13.2 nV/rtHz of the estimate at the five corners, which no cascode change can move. A narrower input cascode (w 200) keeps 65.35 deg but gives 15.29 nV/rtHz at ss_hot_passives_low, w 220 gives 65.26 deg and 15.12, and w 320 costs another 0.7 deg. The nulling resistor does not recover the margin (l 7: 61.83 deg, l 9: 64.40 deg). With the gate tapped at 73% of sref instead of 77%, w 240 gives 64.96 deg and 14.92 nV/rtHz. fchop of 2 MHz (clk at 4 MHz) moves the estimate by less than 0.1 nV/rtHz, because the folded flicker of the chopped devices is already small. The unity bench sweeps from 1 Hz, because the input cascodes put the dominant pole near 17 Hz at ss_cold. Each figure of the table is from `signoff sim` on the schematic, with a copy of the cell in place of cells/hb_opamp.spice.
+
+On the drawn core (merged capacitance-only extraction, with the gate-node dummies of the next section) the estimate is 13.12, 12.01, 14.56, 13.66 and 14.99 nV/rtHz at tt, ss_cold, ss_hot, ff_cold and ss_hot_passives_low (`signoff sim signoff/hydrobridge.toml chop_noise --at g64=1` at the five corners), so the row is met with 0.01 nV/rtHz to spare at the fifth corner, within the estimate's own uncertainty. chop_noise_10k, a stretch row at tt, gives 11.11 nV/rtHz there.
 
 ## Residual offset
 
