@@ -61,26 +61,25 @@ On the drawn core (merged capacitance-only extraction, with the gate-node dummie
 
 ## Residual offset
 
-The residual offset is the period-averaged (vout - ref)/G at zero input, x64, over ten chop periods after 10 us. On the schematic at tt the nominal run gives -19.2 uV, and the 30 mismatch samples lie from -57.0 to +33.0 uV (sigma 18.8 uV), so one sample of 30 exceeds the 50 uV of chop_offset (`signoff sim signoff/hydrobridge.toml chop_zero --corner tt --at g64=1 --samples 30 --schematic`). The ripple is 8.7 mV nominal and 54.4 mV for the worst sample, against 100.
+The residual offset is the period-averaged (vout - ref)/G at zero input, x64, over ten chop periods after 10 us. It does not follow the first stage's own offset: over the 30 mismatch samples (schematic, tt, before the third attempt) its correlation with the continuous-mode offset of the same sample is 0.12, while the ripple follows that offset with a correlation of 0.998. A deck with chop_zero's measurement and more saves, which is not kept, split each sample's residual into the terms below, and their sum reproduces the measured figure in every sample.
 
-| Term | Cause | Figure |
-|---|---|---|
-| finite gain under the ladder current | OA1 and OA2 deliver the ladder's current from a finite loop gain, which chopping does not remove | -19.2 uV, the nominal run (no mismatch) |
-| g_fold delta | the cascode sources differ by delta in both phases; delta is -1.00 mV nominal in OA1 and -1.27 mV in OA2, because first (0.80 V) and mirror (0.95 V) load the two cascodes' drains differently, with 0.31 to 0.37 mV one sigma from mismatch | delta over gm1/g_fold: about 10 uV nominal, 3.5 uV one sigma |
-| 4 fchop C_fold delta | each edge moves both fold capacitances the same way | not measured apart; an estimate with about 2 pF on each fold node gives 8 uV at a delta of 1 mV |
-| 2 fchop t_ov gm delta | the overlap ties the cascode sources together | under 0.1 uV at 1 ns of overlap |
-| charge injection mismatch | the input switches' charge into the bridge's 2.5 kohm and the tap | part of the sampled spread, not measured apart |
-| measured | | worst of 30: 57.0 uV, schematic |
+| Term | Cause | Mean | One sigma |
+|---|---|---|---|
+| ladder units beside v1 | the two 500 ohm units either side of v1 carry about 12.7 uA of common-mode current into OA1's inverting input (ref at 0.9 V, the taps near 0.5 V), so their mismatch is an input offset that chopping does not reach; it is the same with chop low (correlation 0.996) | +2.3 uV | 16.6 uV |
+| op-amps outside the choppers | the differences between the cascode sources, lc1 - lc2 (3.3 to 3.9 mV nominal) and cs1 - cs2 (about -1.1 mV), lie outside the choppers and are turned into current by the loads' and the fold's output conductance; 0.0090 (lc1 - lc2) - 0.017 (cs1 - cs2) in each op-amp fits the term exactly | -9.5 uV | 10.7 uV |
+| charge pumped into the bridge | the input switches' channel charge, pumped between the two inputs through the bridge's 2.5 kohm and the tap (0.5 kohm at x64, 3.5 kohm at x8); it halves with fchop | -4.9 uV | 0.2 uV |
+| measured, schematic, before the third attempt | | -15.9 uV | worst of 30: 53.4 uV |
 
 ## Attempts on the residual offset
-
-The chopped mode moves the nominal offset at zero input, on the schematic at tt, from -6.6 uV (the same record with chop low) to -19.2 uV at x64 and to +173.9 uV at x8. The x8 figure follows the input switches' size (w 48: 173.9 uV, w 24: 101.7 uV), while the fold and mirror switches barely move it (fold at half width: 181.2 uV, mirror at half width: 190.3 uV). The input switches pump charge between the two inputs through the pair's gates, which each input reaches in turn, so a DC current flows through the bridge's 2.5 kohm and the tap, and the x8 tap's 3.5 kohm against the x64 tap's 0.5 kohm makes the x8 offset about ten times larger.
 
 | Attempt | Change | Worst of 30, x64, schematic | Worst of 30, x64, extracted | Kept |
 |---|---|---|---|---|
 | 1 | input switches w 48 | 57.0 uV | 71.4 uV (sign-off run) | no |
-| 2 | input switches w 24 (46 ohm at tt, 73 at ss_cold) | 53.4 uV | in the README's results | yes |
+| 2 | input switches w 24 (46 ohm at tt, 73 at ss_cold) | 53.4 uV | 69.8 uV (sign-off run) | yes |
+| 3 | the ladder's two centre units at 4.3 times the area (w 11.46, l 16.35, the same 500 ohm at tt), and a dummy switch (w 18) on each gate node for each input switch, driven by the complementary phase | 34.5 uV, with the input cascodes | 49.5 uV, with the input cascodes | yes |
 
-Longer folding cascodes at the same area (l 3.5 and 5) lower delta from 1.14 to 0.95 and 0.84 mV but leave the nominal offset at -19.3 and -20.7 uV, and narrower mirror loads at -21.1 uV, so none was kept. The x8 offset over 30 samples is run by `make chop-zero-x8` and recorded in the README. A compensating dummy switch on each gate node, or complementary input switches, would remove most of the pumped charge and is the next attempt.
+Attempt 3 acts on the two largest terms that chopping leaves. The centre units' area lowers the ladder term from 16.6 to 12.0 uV one sigma. The dummies take back the charge that each input switch leaves on its gate node, because each dummy's gate moves opposite to its switch's, which moves the nominal offset from -15.9 to -11.9 uV at x64 and from +101.6 to -1.6 uV at x8 (w 12: +30 uV, w 24: -37 uV at x8). Longer loads (w 184, l 2) would lower the op-amps' term but cost 5.4 deg of unity margin at ss_hot_passives_low, so they were not tried further. The dummies and the input cascodes add instances, so the mismatch draws of the later cells differ from those of attempt 2, and the figures compare distributions, not samples.
 
-delta was read from the operating points of the continuous mode at zero input (30 samples and the nominal run, tt, schematic) by a short deck that is not kept. The systematic delta, which the plan did not budget, is the largest term after the finite gain. Equal drain voltages on the two folding cascodes (first and mirror) would remove it.
+With every change of this note, the 30 samples at x64, tt, lie at -9.7 uV mean and 9.9 uV one sigma on the schematic (worst 34.5 uV, `signoff sim signoff/hydrobridge.toml chop_zero --corner tt --at g64=1 --samples 30 --schematic`) and at -12.6 uV mean and 12.4 uV one sigma on the drawn core (worst 49.5 uV in sample 13, the same command without --schematic). chop_offset is therefore met with 0.5 uV to spare, and its worst sample lies about three sigma from the mean. The drawn core's larger spread comes from its wiring, among it unequal phase coupling onto the fold nodes (fold1 to ph1b 0.82 fF against 0.11 fF on fold2), which the pair's riser clusters, not mirrored by net, make hard to balance. The ladder's centre units trade a little gain accuracy: their width terms leave them within 0.2% of the other units away from tt, which moves the x64 gain by up to 0.2%, against the 3% of gain_error. The x8 offset over 30 samples is run by `make chop-zero-x8` and recorded in the README.
+
+The centre units' size is typed into cells/hb_ladder.py, which writes cells/hb_ladder.spice.

@@ -4,11 +4,11 @@ The core is drawn by layout/hb_opamp.tcl, which Magic runs in batch (`make layou
 
 ## Floorplan
 
-The pfets stand in a row above a horizontal routing channel and the nfets and bias resistors hang in a row below it. The Miller array lies in a second tier under the fold path. The drawn core is 325.0 um wide and 284.2 um high (92,361 um2, against 90,276 um2 before the input cascodes and 127,500 um2 before the choppers), and the outlines of the generated cells cover 43.0% of it.
+The pfets stand in a row above a horizontal routing channel and the nfets and bias resistors hang in a row below it. The Miller array lies in a second tier under the fold path. The drawn core is 326.0 um wide and 297.8 um high (97,068 um2, against 90,276 um2 before the input cascodes and the gate-node dummies and 127,500 um2 before the choppers), and the outlines of the generated cells cover 41.0% of it.
 
 | Row | Left to right |
 |---|---|
-| pfet | xload in four rows; xdiode with xnsrc over it; xcasc under xtail; the input chopper xsi1, xsi3, xsi4, xsi2 under the input cross-quad, and the input cascodes xcin1, xcin2 in A B B A over it; xcp1, xcp2 in A B B A; xsm1, xsm3, xsm4, xsm2; xld1, xld2 in A B B A, with xrl1, xrl2 and xrlrep over them; xprep with xlrep over it |
+| pfet | xload in four rows; xdiode with xnsrc over it; xcasc under xtail; the input chopper xsi1, xsi3, xsi4, xsi2 with the gate-node dummies xdi1, xdi3, xdi4, xdi2 over them, under the input cross-quad, and the input cascodes xcin1, xcin2 in A B B A over it; xsm1, xsm3, xsm4, xsm2; xcp1, xcp2 in A B B A; xld1, xld2 in A B B A, with xrl1, xrl2 and xrlrep over them; xprep with xlrep over it |
 | nfet | xrcp, xrpc, xrcn, xrscp, xrspc, xrsref, xrcin, xrs1, xrs2; xnref with xpcsink and xcpsink under it; xsink1, xsink2 as a cross-quad; xsf1, xsf3, xsf4, xsf2; xcn1, xcn2 in A B B A; xdrive; xrzero |
 | under the nfet row | the Miller array, 6 units over 5, from under the sinks to beside xrzero |
 
@@ -20,12 +20,12 @@ The sinks are centred under the pair (both on x = 193.4 um), and the fold choppe
 |---|---|
 | input pair | cross-quad of the four half devices, xin1a xin2a over xin2b xin1b, each half one row of 12 fingers of 26 um, with a one-finger dummy at each end of both rows whose drain, gate, source and body are on `common`; one n-well over the quad and the input cascodes, tied to `common` through the guard rings, and a wired vss ring round the well |
 | input cascodes | one row 5 um over the cross-quad, xcin1 xcin2 xcin2 xcin1, centred on the pair's axis, each part 12 fingers of 10 um; body and guard ring on `common` |
-| input chopper | four switches under the pair, mirrored about its axis: xsi1 and xsi3 (on inp) to the left, xsi4 and xsi2 (on inn) to the right, each in its own ring; where two riser places are equally near, the left half takes the left one and the right half the right one |
+| input chopper | four switches under the pair, mirrored about its axis: xsi1 and xsi3 (on inp) to the left, xsi4 and xsi2 (on inn) to the right, each in its own ring with its gate-node dummy in a ring right over it (xdi1, xdi3, xdi4, xdi2), the dummy's gate-node riser on the switch's; the group is centred on the quarter micron nearest the pair's axis, where the 0.5 um riser grid is symmetric, and where two riser places are equally near, the left half takes the left one and the right half the right one |
 | tail and tail cascode | xcasc under xtail, one n-well on vdd, 4 um from the pair's vss ring |
 | folding sinks | cross-quad of halves of five fingers, xsink1 xsink2 over xsink2 xsink1, with shared guard ring sides; xrs1 and xrs2 side by side |
 | fold chopper | xsf1, xsf3, xsf4, xsf2 in a row, in the mirror order of the input chopper |
 | folding cascodes | xcn1, xcn2 in A B B A, each part two rows of two fingers |
-| mirror | xcp1, xcp2 in A B B A, each part four rows of three fingers; xld1, xld2 in A B B A; xrl1 and xrl2 side by side; the mirror chopper in the order xsm1, xsm3, xsm4, xsm2 |
+| mirror | xcp1, xcp2 in A B B A, each part four rows of three fingers; xld1, xld2 in A B B A; xrl1 and xrl2 side by side; the mirror chopper in the order xsm1, xsm3, xsm4, xsm2, left of the pfet cascodes, so that the ph1b and ph2b tracks from it to the input chopper's dummies never cross first or mirror |
 | Miller capacitor | one array of 30 um units (6 columns, the short row at the bottom right), with xrzero between the array's connection and the folding cascodes |
 
 Fingers wider than 27 um are split so that every diffusion lies within 15 um of a ring tap (LU.3), and the split fingers of a part are stacked in rows whose guard rings share a row. The short switch fingers (l 0.15) have their gate contacts alternately at top and bottom, so their gates are joined along both ends. netgen merges the parts and fingers, so the match is against the schematic's w and nf.
@@ -57,7 +57,7 @@ The Miller array's bottom plates are joined by metal4 stubs through both rows to
 
 ## Extraction with wire resistance
 
-signoff/hb_opamp.toml extracts the core with wire resistance (`parasitics = "rc"`). The extraction takes 40 to 55 s in `signoff run signoff/hb_opamp.toml` (both extractions, with the machine shared) and gives a netlist of 504 devices, 56,632 resistors and 8257 fF of wiring capacitance. Most resistors lie on vss, common and vdd (32,054, 14,840 and 6602), in the guard rings and the source straps. Magic's own network grew only from 93,630 to 96,821 resistors with the input cascodes, but the sign-off's reduction to the kept nodes now leaves four times the 13,460 of the core before them, most of the difference on vss and common. The channel's configuration simulates the capacitance-only extraction with merged fingers by default, and `-D parasitics=rc -D extracted=` (or `make signoff-rc`) runs it on the resistance extraction (doc/notes/opamp-rc-extraction.md).
+signoff/hb_opamp.toml extracts the core with wire resistance (`parasitics = "rc"`). The extraction takes 40 to 55 s in `signoff run signoff/hb_opamp.toml` (both extractions, with the machine shared) and gives a netlist of 512 devices, 51,469 resistors and 8354 fF of wiring capacitance. Most resistors lie on vss, common and vdd (32,183, 9207 and 6859), in the guard rings and the source straps. Magic's own network grew only from 93,630 to 96,821 resistors with the input cascodes, but the sign-off's reduction to the kept nodes now leaves four times the 13,460 of the core before them, most of the difference on vss and common. The channel's configuration simulates the capacitance-only extraction with merged fingers by default, and `-D parasitics=rc -D extracted=` (or `make signoff-rc`) runs it on the resistance extraction (doc/notes/opamp-rc-extraction.md).
 
 The wiring on the signal nets is 192 fF on `first`, 248 fF on `mirror`, 184 and 197 fF on the folds, 117 and 112 fF on cs1 and cs2, 21 fF on each of inp and inn, 212 and 206 fF on gp1 and gp2, 154 and 151 fF on pd1 and pd2, and 218 fF on vcin. Most of it lies inside the devices, between a drain's straps and columns and the source and gate beside them. Magic also reports 897 fF between `out` and `zero` beside the units, which the margins below include. The capm plates shield that coupling in silicon, and with it taken out `python3 tools/miller_plates.py` gives pm_unity 59.17 deg at ss_hot_passives_low, 1.1 to 2.2 deg below the extracted margins at the five corners.
 
@@ -67,13 +67,13 @@ The wiring on the signal nets is 192 fF on `first`, 248 fF on `mirror`, 184 and 
 
 | Corner | pm_unity, extracted with resistance | pm_unity, schematic |
 |---|---|---|
-| tt | 72.20 deg | 77.36 deg |
-| ss_cold | 75.27 deg | 81.03 deg |
-| ss_hot | 68.79 deg | 73.83 deg |
-| ff_cold | 71.27 deg | 76.01 deg |
-| ss_hot_passives_low | 61.41 deg | 65.12 deg |
+| tt | 72.48 deg | 77.56 deg |
+| ss_cold | 75.64 deg | 81.30 deg |
+| ss_hot | 69.13 deg | 74.08 deg |
+| ff_cold | 71.54 deg | 76.21 deg |
+| ss_hot_passives_low | 61.56 deg | 65.23 deg |
 
-The schematic's margins are from `signoff sim signoff/hb_opamp.toml unity --corner CORNER --schematic`. The channel on the resistance extraction of both op-amps:
+The schematic's margins are from `signoff sim signoff/hb_opamp.toml unity --corner CORNER --schematic`. The channel on the resistance extraction of both op-amps, before the gate-node dummies were drawn:
 
 | Figure | Extracted with resistance | Capacitance only, merged | Schematic | Command |
 |---|---|---|---|---|
@@ -115,6 +115,8 @@ Each applies with `patch -p1`, and the last three still pass LVS with the patche
 | dcgain on the resistance extraction did not finish within signoff's 30 minutes | see doc/notes/opamp-rc-extraction.md | the channel simulates the capacitance-only extraction with merged fingers by default |
 | no free riser slot for ph1 at xsi1 | the input cascodes, placed before the input chopper, took the few riser places over its switches | the chopper is placed ahead of the input cascodes |
 | fold2 coupled 4.6 fF to ph1 against 1.8 fF on fold1 | the risers of the inner cascode parts, which carry fold2, were picked over the input chopper | the cascode row's risers keep 3 um clear of the chopper (2.7 against 1.8 fF) |
+| mirror crosses ph1b at 239.5, 48.0 | the ph1b and ph2b tracks, run from the mirror chopper to the gate-node dummies, crossed the risers of first and mirror beside the pfet cascodes | the mirror chopper stands left of the pfet cascodes |
+| the input chopper's risers did not mirror | its group was centred on the pair's axis (193.37 um), where the 0.5 um riser grid is not symmetric | the group is centred on 193.25 um; the worst chopped offset of the 30 samples fell from 38.6 to 28.8 uV on the core without the input cascodes |
 
 ## Limits of this cut
 
