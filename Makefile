@@ -2,7 +2,7 @@
 CONFIG := signoff/hydrobridge.toml
 CORNER ?= tt
 
-.PHONY: all setup cells main test signoff results datasheet bench pending gmid headroom noise-shares crossings clean model model-check \
+.PHONY: all setup cells main test signoff results datasheet bench pending gmid headroom noise-shares crossings clean model model-check range-change-rc \
 	range-change chop-zero-x8 signoff-rc
 
 all: cells
@@ -72,9 +72,12 @@ LISTING = mkdir -p build/listings && rm -f build/listings/$(1).log && status=0 &
 	done; cat build/listings/$(1).log; \
 	test $$status = 0 && ! grep -q Error build/listings/$(1).log
 
-# range change under a 1 kHz signal at ss_cold in both directions, on the op-amp's extraction with
-# wire resistance; each record takes about an hour of one core
-range-change: cells layout
+# range change under a 1 kHz signal at ss_cold in both directions, on the extracted op-amp, and the
+# same on its extraction with wire resistance, where each record takes hours of one core
+range-change: cells netlist
+	@$(call RECORD,range_change,signoff sim $(CONFIG) range_change --corner ss_cold --at g64=0$(COMMA)1 --out build/signoff/range_change)
+
+range-change-rc: cells layout
 	@$(call RECORD,range_change_rc,signoff sim $(CONFIG) range_change --corner ss_cold --at g64=0$(COMMA)1 -D parasitics=rc -D extracted= -j 2 --out build/signoff/range_change_rc)
 
 # the chopped offset at x8 over the 30 mismatch samples, which CI leaves to this target

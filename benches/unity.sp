@@ -36,14 +36,12 @@ op
 .control
 echo "out_v = $&v(out)"
 
-* from 1 hz, because the dominant pole lies near 17 hz at ss_cold and the post script needs the
-* loop's phase near 0 at the first point
 alter @vprobe[acmag] = 1
-ac dec 20 1 1g
+ac dec 20 10 1g
 wrdata loop_unity_v.txt v(inn) v(out)
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 20 1 1g
+ac dec 20 10 1g
 wrdata loop_unity_i.txt i(vprobe)
 .endc
 .end

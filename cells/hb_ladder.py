@@ -12,11 +12,11 @@ SUB_W = 5.73
 SUB_L = 7.54
 
 # the two units either side of v1 carry the ladder's common-mode current into oa1, and their mismatch
-# is most of the x64 offset spread, which chopping cannot remove. They have 4.3 times the area, and l
-# is chosen for the same 500 ohm at tt, so the kit's width terms leave them within 0.2% elsewhere.
+# is most of the chopped offset's spread at x64, which chopping cannot remove. Each is four by four
+# sub-units in place of two by two: four times the area from the same sub-unit, so that it tracks
+# the others at every corner and temperature, where a wider sub-unit drifted 0.36% from -40 to 85 c.
 CENTRE_UNITS = {64, 65}
-CENTRE_W = 11.46
-CENTRE_L = 16.35
+CENTRE_SIDE = 4
 
 # lead capacitor side in um, for about 7 x 2.6 pF at 2 fF/um2
 LEAD_SIDE = 95
@@ -55,11 +55,18 @@ def node(position):
 def main():
     lines = [HEAD.replace("{LEAD}", str(LEAD_SIDE))]
     for unit in range(1, UNITS + 1):
-        low, high, middle = node(unit - 1), node(unit), f"m{unit}"
-        width, length = (CENTRE_W, CENTRE_L) if unit in CENTRE_UNITS else (SUB_W, SUB_L)
+        low, high = node(unit - 1), node(unit)
+        if unit in CENTRE_UNITS:
+            stops = [low] + [f"m{unit}{'abc'[k]}" for k in range(CENTRE_SIDE - 1)] + [high]
+            for section in range(CENTRE_SIDE):
+                for branch in "abcd"[:CENTRE_SIDE]:
+                    lines.append(f"xr{unit}s{section + 1}{branch} {stops[section]} {stops[section + 1]} vss "
+                                 f"sky130_fd_pr__res_high_po w={SUB_W} l={SUB_L}")
+            continue
+        middle = f"m{unit}"
         for half, (start, end) in enumerate([(low, middle), (middle, high)]):
             for branch in "ab":
-                lines.append(f"xr{unit}{'lh'[half]}{branch} {start} {end} vss sky130_fd_pr__res_high_po w={width} l={length}")
+                lines.append(f"xr{unit}{'lh'[half]}{branch} {start} {end} vss sky130_fd_pr__res_high_po w={SUB_W} l={SUB_L}")
     lines.append(".ends hb_ladder")
     print("\n".join(lines))
 

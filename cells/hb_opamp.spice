@@ -8,10 +8,7 @@ xnsrc vcn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=3 ad=23.2 as=23
 * xrcn lifts the folding cascode gate 0.22 v above vbn, which sets the sink vds
 xrcn vcn vbn vss sky130_fd_pr__res_high_po w=0.69 l=44
 xnref vbn vbn sref vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* the degeneration is tapped at 77% of sref for the input cascode gate, which then tracks the
-* reference over the corners; l 43.85 in all leaves vbn within 0.2 mV of the undivided l 45
-xrsref sref vcin vss sky130_fd_pr__res_high_po w=0.69 l=10.3
-xrcin vcin vss vss sky130_fd_pr__res_high_po w=0.69 l=33.55
+xrsref sref vss vss sky130_fd_pr__res_high_po w=0.69 l=45
 
 * tail cascode gate, quarter unit, 0.2 v below the diode
 xprep prep prep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -38,8 +35,8 @@ xsi3 gp2 ph2 inp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd
 xsi4 gp1 ph2 inn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * gate-node dummies on the complementary phases, source and drain tied
-* they take back the charge that each input switch leaves on gp1 and gp2, which the chopper would
-* otherwise pump between the inputs into the tap resistance
+* they put charge of the opposite sign on gp1 and gp2 at each phase change, against the input
+* switches' own, which the chopper would otherwise pump between the inputs into the tap resistance
 * w 18 puts the nominal x8 offset nearest zero at tt (none: +102 uv, w 12: +30, w 24: -37)
 xdi1 gp1 ph1b gp1 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xdi2 gp2 ph1b gp2 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
@@ -48,20 +45,10 @@ xdi4 gp1 ph2b gp1 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=2.61 p
 
 * input pair, gm/id 13, 0.98 mS a side, 1560 um2 a side for flicker
 * n-well on the common source
-xin1a pd1 gp1 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
-xin1b pd1 gp1 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
-xin2a pd2 gp2 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
-xin2b pd2 gp2 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
-
-* input cascodes, inside the choppers, so their own flicker is chopped
-* they divide the pair's output conductance by their gain, so gm1/g_fold is 273 at tt, 275 at
-* ss_cold, 230 at ss_hot, 251 at ff_cold and 168 at ss_hot_passives_low (106 and 90 without them)
-* w 240 is the least that meets the chopped noise at ss_hot_passives_low; their drains load the
-* fold nodes, and w 320 cost 0.7 deg of unity margin there
-* 81 mV for the pair and 71 mV for the cascode over vdsat at ss_hot_passives_low
-* they stand in the pair's n-well, body on the common source
-xcin1 fold1 vcin pd1 common sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=4 ad=34.8 as=34.8 pd=241.16 ps=241.16
-xcin2 fold2 vcin pd2 common sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=4 ad=34.8 as=34.8 pd=241.16 ps=241.16
+xin1a fold1 gp1 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
+xin1b fold1 gp1 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
+xin2a fold2 gp2 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
+xin2b fold2 gp2 common common sky130_fd_pr__pfet_01v8_lvt w=312 l=2.5 nf=4 ad=45.24 as=45.24 pd=313.16 ps=313.16
 
 * folding sinks, 10.8 units, 125 uA: the pair's 75 uA and 50 uA for the cascode
 * l 8 and 2k of degeneration cut the sinks' own flicker at the folds; the kit models no flicker in
@@ -79,7 +66,8 @@ xsf3 fold1 ph2 cs2 vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=4 ad=10.44 as=10.4
 xsf4 fold2 ph2 cs1 vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=4 ad=10.44 as=10.44 pd=73.16 ps=73.16
 
 * folding cascodes, 400 um2 at 50 uA
-* they sit outside the choppers, so their flicker reaches the input times g_fold/gm1
+* they sit outside the choppers, so their flicker reaches the input times g_fold/gm1, which the
+* operating point puts at 1/101 at tt and 1/86 at ss 85 c with low-corner passives
 xcn1 first vcn cs1 vss sky130_fd_pr__nfet_01v8 w=160 l=2.5 nf=8 ad=23.2 as=23.2 pd=162.32 ps=162.32
 xcn2 mirror vcn cs2 vss sky130_fd_pr__nfet_01v8 w=160 l=2.5 nf=8 ad=23.2 as=23.2 pd=162.32 ps=162.32
 

@@ -411,9 +411,10 @@ last column names the run that covers each one.
        hid their drop.
      - costs a margin
      - Wide supply straps on metal4 over each row, each mirror's reference beside its mirrored
-       devices, and ``parasitics = "rc"`` for hb_opamp in its own configuration. The channel runs
-       on the resistance extraction by ``make signoff-rc``, outside CI, because its 16,616
-       resistors make one chopped transient take more than ten minutes.
+       devices, and ``parasitics = "rc"`` for hb_opamp in its own configuration. The channel's
+       locked rows run on the resistance extraction by ``make signoff-rc``
+       (``rc/hydrobridge_rc.toml``), outside CI, because its 51,469 resistors make one noise run
+       take about ten minutes.
      - ``signoff run signoff/hb_opamp.toml``; ``make signoff-rc``.
    * - L2
      - The pending row on the Miller plates blamed the sign-off alone.
@@ -434,3 +435,61 @@ output-stage curve and the missing transistor THD deck, the model's divergence n
 the loads written as constants, and OA1's input pole without the lead capacitor). The model's
 op-amp is the continuous one, and the model leaves the choppers out. noise_x64_typ stays pending at
 one attempt of three until then.
+
+Review of the input cascodes, the gate-node dummies and the ladder's centre units
+---------------------------------------------------------------------------------
+
+The third attempts on chop_noise_1hz and chop_offset changed the circuit: pfet input cascodes on
+the pair's drains, gated from a tap on the nfet reference's degeneration, a dummy switch on each gate
+node for each input switch, and larger ladder units either side of v1 (``doc/notes/chopped-mode.md``).
+The change was read from the requirements and the diff of the cells only, and the review ran its
+own copies of the headroom, dcgain, loop, loop_ph2, startup, chop_modes and chop_noise benches on
+the schematic. The sign-off run that followed found one more fault, N4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - vcin is set by the reference, so the pair's drain no longer follows the input common mode.
+       At 0.45 V common mode (the CMRR row's low point), x8 full scale, ss_hot_passives_low, the
+       pair holds 24 mV over vdsat, against 69 mV before the change.
+     - margin
+     - The input cascodes were taken out (N4).
+     - ``headroom`` at ss_hot_passives_low with dcm of -0.05, 0 and 0.05 on the schematic.
+   * - N2
+     - Centre units of a wider sub-unit (w 11.46, l 16.35) did not track the others, because the
+       kit's head resistance goes with 1/w and has no temperature coefficient: the x64 gain moved
+       by -0.41% at ss_hot and +0.36% at ff_cold, and by 0.36% from -40 to 85 C.
+     - gain drift
+     - Each centre unit is four by four of the standard sub-unit instead of two by two, the same
+       500 ohm at four times the area, which tracks at every corner and temperature.
+     - ``dcgain`` at every corner in both ranges (row gain_error); ``chop_zero`` for the offset.
+   * - N3
+     - The design note quoted figures of an earlier state: OA1's x64 margin, the x8 nominal
+       chopped offset and the least headroom at ss_hot_passives_low.
+     - wrong figure
+     - The note's figures were refreshed from the runs named beside them.
+     - None needed beyond the text.
+   * - N4
+     - With the pair's drain pinned, its vds fell from 0.53 to 0.26 V at tt and its output
+       conductance tripled, so a common-mode step reached the fold nodes through the pair's
+       mismatch: cmrr_x64 was 63.17 dB in the worst of 30 samples on the drawn core and 66.04 dB
+       on the schematic, against 66.
+     - fails cmrr_x64
+     - The input cascodes were taken out of the schematic and the drawing, and chop_noise_1hz
+       stays unmet after its three attempts. A cascode gate that follows the common source is the
+       next step.
+     - ``mismatch``, 30 samples at tt, x64 (row cmrr_x64).
+
+Checked and found sound in this review: the margins with the input cascodes' pd poles (pm_oa1 at
+x64 67.2 deg at ss_hot_passives_low, the same in phase 2), the input cascodes' bias at start-up,
+the dummies' phases and their lack of any DC path with the clock stuck (chop_modes at tt, x64: 0.083%
+held gain error and a 0.04 uV idle shift), and the noise estimate's classes (the dummies kept at
+baseband and negligible). Not checked in the review: the drawn core, the 30-sample rows, the chopped
+offset at corners other than tt, and the start-up with a slowed hb_bias.

@@ -5,8 +5,7 @@ set devices {
     {xnsrc   pfet_01v8_lvt 120   2    3  {vcn ibias vdd vdd}}
     {xrcn    res_high_po   0.69  44   1  {vcn vbn}}
     {xnref   nfet_01v8     24    8    1  {vbn vbn sref vss}}
-    {xrsref  res_high_po   0.69  10.3 1  {sref vcin}}
-    {xrcin   res_high_po   0.69  33.55 1 {vcin vss}}
+    {xrsref  res_high_po   0.69  45   1  {sref vss}}
     {xprep   pfet_01v8_lvt 30    2    1  {prep prep vdd vdd}}
     {xrpc    res_high_po   0.69  152  1  {prep vpc}}
     {xpcsink nfet_01v8     6     8    1  {vpc vbn spc vss}}
@@ -18,12 +17,10 @@ set devices {
     {xrscp   res_high_po   0.69  180  1  {scp vss}}
     {xtail   pfet_01v8_lvt 1680  2    42 {tail ibias vdd vdd}}
     {xcasc   pfet_01v8_lvt 1680  2    42 {common vpc tail vdd}}
-    {xin1a   pfet_01v8_lvt 312   2.5  4  {pd1 gp1 common common}}
-    {xin1b   pfet_01v8_lvt 312   2.5  4  {pd1 gp1 common common}}
-    {xin2a   pfet_01v8_lvt 312   2.5  4  {pd2 gp2 common common}}
-    {xin2b   pfet_01v8_lvt 312   2.5  4  {pd2 gp2 common common}}
-    {xcin1   pfet_01v8_lvt 240   1    4  {fold1 vcin pd1 common}}
-    {xcin2   pfet_01v8_lvt 240   1    4  {fold2 vcin pd2 common}}
+    {xin1a   pfet_01v8_lvt 312   2.5  4  {fold1 gp1 common common}}
+    {xin1b   pfet_01v8_lvt 312   2.5  4  {fold1 gp1 common common}}
+    {xin2a   pfet_01v8_lvt 312   2.5  4  {fold2 gp2 common common}}
+    {xin2b   pfet_01v8_lvt 312   2.5  4  {fold2 gp2 common common}}
     {xsink1  nfet_01v8     260   8    10 {fold1 vbn ns1 vss}}
     {xsink2  nfet_01v8     260   8    10 {fold2 vbn ns2 vss}}
     {xrs1    res_high_po   5.73  34   1  {ns1 vss}}
@@ -62,20 +59,15 @@ set ports {inp inn out ibias ph1 ph1b ph2 ph2b vdd vss}
 
 # channel tracks of each band from bottom to top; a shield is a vss track, and shields stand
 # between the phase lines and every high-impedance net and input
-set band_order(nfet) {ph1 ph2 shield vbn sref vcin spc scp vcn vpc vcp prep lrep ns1 ns2 out cs1 cs2
+set band_order(nfet) {ph1 ph2 shield vbn sref spc scp vcn vpc vcp prep lrep ns1 ns2 out cs1 cs2
     fold1 fold2 shield zero mirror first}
-set band_order(pfet) {first mirror shield out ibias vcn vpc vcp vcin tail common prep lrep lrs ls1 ls2 md1 md2
+set band_order(pfet) {first mirror shield out ibias vcn vpc vcp tail common prep lrep lrs ls1 ls2 md1 md2
     lc1 lc2 fold1 fold2 shield ph1 ph2 ph1b ph2b shield inp inn gp1 gp2}
 
 # the supply straps on metal4 lie over the outer tracks of each band, from its edge to the track
 # named here and the shield beside it
 set strap_reach(nfet) lrep
 set strap_reach(pfet) ph1
-
-# the pair's drains reach the cascodes' sources on local tracks between the pair and the cascodes,
-# and never enter the channel
-set local_nets {pd1 pd2}
-
 set phases {ph1 ph2 ph1b ph2b}
 set quiet {first zero mirror}
 set inputs {inp inn gp1 gp2}
@@ -115,17 +107,6 @@ proc place {inst cell params x y} {
     return $outline
 }
 
-# height of a generated cell, from a copy placed out of the way and deleted again
-proc cell_height {cell params} {
-    global placed
-    lassign [place probe $cell $params -2000.0 -2000.0] x0 y0 x1 y1
-    select cell probe
-    delete
-    select clear
-    unset placed(probe)
-    return [expr {$y1 - $y0}]
-}
-
 # drop a placed cell so that its top edge sits at y
 proc hang {inst outline y} {
     global placed
@@ -141,7 +122,7 @@ proc hang {inst outline y} {
 # the channel holds two bands of metal2 tracks, one a net on each side that uses it, and every
 # riser is metal3 from its device to its own band, so the two rows never cross; a net used on both
 # sides gets one jumper between its two tracks
-set pfet_row {xdiode xnsrc xprep xlrep xrlrep xtail xcasc xin1a xin1b xin2a xin2b xcin1 xcin2
+set pfet_row {xdiode xnsrc xprep xlrep xrlrep xtail xcasc xin1a xin1b xin2a xin2b
     xsi1 xsi2 xsi3 xsi4 xdi1 xdi2 xdi3 xdi4 xrl1 xrl2 xsm1 xsm2 xsm3 xsm4 xld1 xld2 xcp1 xcp2 xload}
 set side_nets(pfet) {common vss}
 set side_nets(nfet) {}
@@ -175,7 +156,7 @@ foreach side {nfet pfet} {
 set strap(pfet,vdd) [list $strap_low(pfet) [expr {$y - 0.5}]]
 foreach side {nfet pfet} {
     foreach net $side_nets($side) {
-        if {$net ni [concat vdd vss $local_nets] && ![info exists track_y($side,$net)]} {error "no $side track for $net"}
+        if {$net ni {vdd vss} && ![info exists track_y($side,$net)]} {error "no $side track for $net"}
     }
 }
 foreach key [array names strap] {
@@ -192,13 +173,12 @@ set risers {}
 set verticals {}
 set horizontals {}
 set mirrored 0
-set keep_out {}
 set jumper_centre {}
 
 # every riser sits on a 0.5 um grid and keeps 1 um from any other where their spans overlap,
 # unless both carry one net; a mirrored group prefers the right-hand place of two at equal distance
 proc pick_slot {net xlo xhi ylo yhi {centre ""}} {
-    global risers mirrored keep_out
+    global risers mirrored
     if {$centre eq ""} {set centre [expr {($xlo + $xhi) / 2.0}]}
     set candidates {}
     for {set x [expr {ceil($xlo * 2.0) / 2.0}]} {$x <= $xhi + 1e-6} {set x [expr {$x + 0.5}]} {
@@ -207,10 +187,6 @@ proc pick_slot {net xlo xhi ylo yhi {centre ""}} {
     if {$mirrored} {set candidates [lreverse $candidates]}
     foreach candidate [lsort -real -index 1 $candidates] {
         set x [lindex $candidate 0]
-        if {[llength $keep_out] > 0} {
-            lassign $keep_out kx0 ky0 kx1 ky1
-            if {$x > $kx0 && $x < $kx1 && $ylo < $ky1 && $yhi > $ky0} continue
-        }
         set free 1
         foreach riser $risers {
             lassign $riser rx rnet ry0 ry1
@@ -525,12 +501,11 @@ proc well_over {outlines} {
 }
 
 # width of one part of a device as the generator draws it
-proc part_width {name parts {split 1} {rows 0}} {
+proc part_width {name parts {split 1}} {
     global dev
     lassign $dev($name) device w l nf nets
     lassign [fingers $name $split] wf total k
-    if {$rows == 0} {set rows $k}
-    return [expr {$total / $rows / $parts * max($l + 0.29, 0.48) + 1.14}]
+    return [expr {$total / $k / $parts * max($l + 0.29, 0.48) + 1.14}]
 }
 
 file delete -force build/layout/hb_opamp.gds
@@ -555,39 +530,32 @@ well_over [list $casc $tail]
 set x [expr {max([lindex $casc 2], [lindex $tail 2]) + 4.0}]
 
 # input pair, a cross-quad of one-row halves with dummies in its own well on the common source,
-# above the input chopper, with the input cascodes in A B B A over it and a vss ring round the well
+# above the input chopper, and a vss ring round the well
 lassign $dev(xsi1) device w l nf nets
 lassign $dev(xdi1) device dummy_w l dummy_nf nets
 set chopper_top [expr {$pfet_base + $w / $nf + $dummy_w / $dummy_nf + 2 * 1.57 + 3.0}]
 set pair_base [expr {$chopper_top + 5.0}]
 set pair_left [expr {$x + 2.0}]
-
-# the local tracks lie over the upper row, whose height is read before the lower row is wired
-lassign $dev(xin1a) device w l nf nets
-lassign [fingers xin1a 1] wf total k
-set row_height [cell_height sky130_fd_pr__$device [list w $wf l $l nf $total]]
-set upper_top [expr {$pair_base + 2.0 * $row_height + 4.0}]
-set track_y(pfet,pd1) [expr {$upper_top + 2.5}]
-set track_y(pfet,pd2) [expr {$upper_top + 3.5}]
-set track_ends(pfet,pd1) {}
-set track_ends(pfet,pd2) {}
-
 set lower [abutted {{dummy xdum1} {xin2b xin2b 1 1} {xin1b xin1b 1 1} {dummy xdum2}} $pair_left $pair_base pfet]
 set lower_span [span $lower]
 set upper [abutted {{dummy xdum3} {xin1a xin1a 1 1} {xin2a xin2a 1 1} {dummy xdum4}} $pair_left [expr {[lindex $lower_span 3] + 4.0}] pfet]
 set upper_span [span $upper]
-if {abs([lindex $upper_span 3] - $upper_top) > 0.01} {error "upper pair row ends at [lindex $upper_span 3], not $upper_top"}
 wire_ring common [lindex $lower_span 0] [lindex $lower_span 2] [lindex $lower_span 3]
 wire_ring common [lindex $upper_span 0] [lindex $upper_span 2] [lindex $upper_span 3]
+well_over [concat $lower $upper]
 lassign [span [concat $lower $upper]] px0 py0 px1 py1
 set pair_axis [expr {($px0 + $px1) / 2.0}]
+tap_ring [expr {$px0 - 1.8}] [expr {$py0 - 1.8}] [expr {$px1 + 1.8}] [expr {$py1 + 1.8}]
+set ring_x [pick_slot vss [expr {$px0 - 1.5}] [expr {$px0 + 8.0}] [expr {$strip_y - 1.0}] [expr {$py0 - 1.0}]]
+rect via1 [expr {$ring_x - 0.2}] [expr {$py0 - 2.0}] [expr {$ring_x + 0.2}] [expr {$py0 - 1.6}]
+rect metal2 [expr {$ring_x - 0.3}] [expr {$py0 - 2.1}] [expr {$ring_x + 0.3}] [expr {$py0 - 1.5}]
+riser vss $ring_x [list [expr {$py0 - 1.8}]]
 
 # input chopper below the pair, mirrored about the pair's axis so that inp and inn see the same
 # wiring: xsi1 and xsi3 on inp to the left, xsi4 and xsi2 on inn to the right, each switch with
 # the gate-node dummy that takes back its charge right over it; the group is centred on the
 # quarter micron nearest the axis, where the 0.5 um riser grid is symmetric, so that its risers
-# mirror too, and it is placed ahead of the input cascodes, whose risers pass over it, to keep its
-# narrow riser places free
+# mirror too
 set x [expr {round($pair_axis * 4.0) / 4.0 - 2.0 * ([part_width xsi1 1] + 4.0)}]
 foreach name {xsi1 xsi3 xsi4 xsi2} dummy_name {xdi1 xdi3 xdi4 xdi2} {
     if {$name eq "xsi4"} {set mirrored 1}
@@ -596,26 +564,6 @@ foreach name {xsi1 xsi3 xsi4 xsi2} dummy_name {xdi1 xdi3 xdi4 xdi2} {
     single $dummy_name $left [expr {[lindex $last_span 3] + 3.0}] pfet
 }
 set mirrored 0
-
-# input cascodes, one row of 10 um fingers centred on the pair's axis; their risers keep 3 um
-# clear of the input chopper, because otherwise only fold2, from the inner parts, would run over
-# its phase metal
-set x [expr {$pair_axis - 2.0 * [part_width xcin1 2 6 1]}]
-lassign [span [list $placed(xsi1) $placed(xsi2) $placed(xdi1) $placed(xdi2)]] cx0 cy0 cx1 cy1
-set keep_out [list [expr {$cx0 - 3.0}] $channel_middle [expr {$cx1 + 3.0}] [expr {$cy1 + 1.0}]]
-set cascode_row [abutted {{xcin1 xcin1_1 2 1 6} {xcin2 xcin2_1 2 1 6} {xcin2 xcin2_2 2 1 6} {xcin1 xcin1_2 2 1 6}} \
-    $x [expr {$upper_top + 5.0}] pfet]
-set input_cascode_span [span $cascode_row]
-wire_ring common [lindex $input_cascode_span 0] [lindex $input_cascode_span 2] [lindex $input_cascode_span 3]
-set keep_out {}
-well_over [concat $lower $upper $cascode_row]
-lassign [span [concat $lower $upper $cascode_row]] px0 py0 px1 py1
-tap_ring [expr {$px0 - 1.8}] [expr {$py0 - 1.8}] [expr {$px1 + 1.8}] [expr {$py1 + 1.8}]
-set ring_x [pick_slot vss [expr {$px0 - 1.5}] [expr {$px0 + 8.0}] [expr {$strip_y - 1.0}] [expr {$py0 - 1.0}]]
-rect via1 [expr {$ring_x - 0.2}] [expr {$py0 - 2.0}] [expr {$ring_x + 0.2}] [expr {$py0 - 1.6}]
-rect metal2 [expr {$ring_x - 0.3}] [expr {$py0 - 2.1}] [expr {$ring_x + 0.3}] [expr {$py0 - 1.5}]
-riser vss $ring_x [list [expr {$py0 - 1.8}]]
-
 set x [expr {$px1 + 6.0}]
 
 # mirror chopper, pfet cascodes in A B B A over the folding cascodes, the loads in A B B A with
@@ -650,7 +598,7 @@ set pfet_right [expr {max($x, $rx)}]
 
 # bias resistors, then the references beside the folding sinks that they mirror into
 set x 0.0
-foreach name {xrcp xrpc xrcn xrscp xrspc xrsref xrcin xrs1 xrs2} {
+foreach name {xrcp xrpc xrcn xrscp xrspc xrsref xrs1 xrs2} {
     set x [single $name $x $nfet_base nfet]
 }
 set sink_width [expr {2 * [part_width xsink1 2]}]
@@ -740,13 +688,6 @@ rect metal4 [expr {$zx - 0.5}] [expr {$array_bottom - 3.0}] [expr {$zx + 0.5}] [
 square via3 $zx $tap_y 0.3
 riser zero $zx [list $tap_y] 0
 set nfet_right [expr {$zx + 2.0}]
-
-# the local tracks run the same length, so pd1 and pd2 carry the same wiring
-set local_ends {}
-foreach net $local_nets {set local_ends [concat $local_ends $track_ends(pfet,$net)]}
-foreach net $local_nets {
-    lappend track_ends(pfet,$net) [tcl::mathfunc::min {*}$local_ends] [tcl::mathfunc::max {*}$local_ends]
-}
 
 # jumpers between the two tracks of a net used on both sides; phase lines cross at the input chopper
 dict set jumper_centre ph1 $pair_axis

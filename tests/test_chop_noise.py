@@ -112,7 +112,6 @@ def test_classification_by_nets():
     assert not chop_noise.is_chopped(["gp1", "ph1", "inp", "vss"], "ph1")
     assert not chop_noise.is_chopped(["gp1", "ph2b__4", "inn", "vss"], "ph2b__4")
     assert not chop_noise.is_chopped(["first", "vcn", "cs1", "vss"], "vcn")
-    assert chop_noise.is_chopped(["pd1", "pd1__3"])
     assert not chop_noise.is_chopped(["fold10", "fold1_3"])
 
 

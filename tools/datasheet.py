@@ -309,7 +309,7 @@ def main():
     parser.add_argument("output", nargs="?", help="file to write (default: standard output)")
     parser.add_argument("--run", default="build/signoff/hydrobridge", help="run folder of signoff/hydrobridge.toml")
     parser.add_argument("--opamp-run", default="build/signoff/hb_opamp", help="run folder of signoff/hb_opamp.toml")
-    parser.add_argument("--range-run", default="build/signoff/range_change_rc", help="run folder of make range-change")
+    parser.add_argument("--range-run", default="build/signoff/range_change", help="run folder of make range-change")
     arguments = parser.parse_args()
     try:
         text = datasheet(Path(arguments.run), Path(arguments.opamp_run), Path(arguments.range_run))

@@ -13,7 +13,7 @@ from noise_shares import MeasureError, device_totals, read_sweep  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 
 # hb_opamp's nets strictly between the input chopper and the fold and mirror choppers
-CHOPPED_NETS = ("gp1", "gp2", "pd1", "pd2", "fold1", "fold2", "ns1", "ns2", "md1", "md2", "ls1", "ls2")
+CHOPPED_NETS = ("gp1", "gp2", "fold1", "fold2", "ns1", "ns2", "md1", "md2", "ls1", "ls2")
 PHASE_LINES = ("ph1", "ph1b", "ph2", "ph2b")
 OPAMP = "hb_opamp"
 

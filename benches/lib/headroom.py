@@ -6,7 +6,7 @@ Run from the project's root: python3 benches/lib/headroom.py > benches/lib/headr
 
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8"
-DEVICES = [(name, PFET) for name in ("xtail", "xcasc", "xin1a", "xin1b", "xin2a", "xin2b", "xcin1", "xcin2", "xld1", "xld2", "xcp1", "xcp2", "xload")]
+DEVICES = [(name, PFET) for name in ("xtail", "xcasc", "xin1a", "xin1b", "xin2a", "xin2b", "xld1", "xld2", "xcp1", "xcp2", "xload")]
 DEVICES += [(name, NFET) for name in ("xsink1", "xsink2", "xcn1", "xcn2", "xdrive")]
 
 

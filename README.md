@@ -39,7 +39,7 @@ The channel is a two-op-amp instrumentation amplifier. One string of 128 res_hig
 | Cell | Contents |
 |---|---|
 | hb_bias | beta multiplier in weak inversion with a start-up branch, wide-swing cascode outputs sinking about 11.5 uA each at tt (8.5 uA at ss_cold to 15.8 uA at ss_hot_passives_low, PTAT over the res_high_po resistance) |
-| hb_opamp | folded-cascode first stage on a pfet_01v8_lvt pair of 1560 um2 a side (n-well on its common source, cascoded tail) with folding cascodes of 400 um2 at 50 uA, nfet second stage, Miller compensation of 11 MIM units with a 2.1 kohm res_high_po nulling resistor, three choppers of four switches (input, fold and mirror); drawn |
+| hb_opamp | folded-cascode first stage on a pfet_01v8_lvt pair of 1560 um2 a side (n-well on its common source, cascoded tail) with folding cascodes of 400 um2 at 50 uA, nfet second stage, Miller compensation of 11 MIM units with a 2.1 kohm res_high_po nulling resistor, three choppers of four switches (input, fold and mirror) and a dummy switch on the complementary phase for each input switch; drawn |
 | hb_clkgen | divide-by-two of clk on its rising edges, held in phase 1 while chop is low, make-before-break phase drivers with an overlap of about 1 ns, hand-written transistors |
 | hb_ladder | 128 units of two by two res_high_po sub-units (the two beside v1 at 4.3 times the area), four nfet range switches, two inverters for the gate phases, x8 lead capacitor |
 | hb_refbuf | res_high_po divider and single-stage buffer, decoupling cap_mim_m3_1 on ref, inverting input on the port fb |
@@ -56,50 +56,50 @@ Every figure is the worst over the five sign-off corners, tt (1.8 V, 25 C), ss_c
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
 | noise_x64 | 20 max nV/rtHz | 15.4 nV/rtHz | ss_hot g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/noise/ss_hot_g64_1 |
-| pm_oa1 | 55 min deg | 65.58 deg | ss_hot_passives_low g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_1 |
-| pm_oa2 | 55 min deg | 84.01 deg | ss_hot_passives_low g64=0 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_0 |
+| pm_oa1 | 55 min deg | 65.12 deg | ss_hot_passives_low g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_1 |
+| pm_oa2 | 55 min deg | 83.85 deg | ss_hot_passives_low g64=0 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_0 |
 | pm_buf | 55 min deg | 85.63 deg | ss_hot_passives_low g64=0 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_0 |
-| bw_x8 | 500 min kHz | 700.4 kHz | ss_cold g64=0 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/ac/ss_cold_g64_0 |
+| bw_x8 | 500 min kHz | 702.5 kHz | ss_cold g64=0 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/ac/ss_cold_g64_0 |
 | bw_x64 | 80 min kHz | 87.61 kHz | ss_cold g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/ac/ss_cold_g64_1 |
 | gain_error | 3 max % | 0.1503 % | ss_hot_passives_low g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/dcgain/ss_hot_passives_low_g64_1 |
-| offset | 5 max mV | 1.293 mV | tt g64=0 sample 29 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_0_sample_29 |
-| cmrr_x64 | 66 min dB | 76.53 dB | tt g64=1 sample 14 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_1_sample_14 |
+| offset | 5 max mV | 1.829 mV | tt g64=0 sample 15 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_0_sample_15 |
+| cmrr_x64 | 66 min dB | 83.14 dB | tt g64=1 sample 2 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_1_sample_2 |
 | power | 2.2 max mW | 2.065 mW | tt | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/power/tt |
-| function_tt | 3 max % | 0.07777 % | tt g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/tt_g64_1 |
-| function | 3 max % | 0.1493 % | ss_hot_passives_low g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/ss_hot_passives_low_g64_1 |
+| function_tt | 3 max % | 0.08234 % | tt g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/tt_g64_1 |
+| function | 3 max % | 0.1494 % | ss_hot_passives_low g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/ss_hot_passives_low_g64_1 |
 | startup | 20 max us | 10.19 us | ss_cold | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/startup/ss_cold |
-| model_bw_x64 | 10 max % | 0.3357 % | ss_cold | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_cold |
+| model_bw_x64 | 10 max % | 0.321 % | ss_cold | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_cold |
 | noise_x64_typ (stretch) | 12 max nV/rtHz | 14.03 nV/rtHz | tt g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/noise/tt_g64_1 |
 | thd_x8 (stretch) | -60 max dBc | -100.4 dBc | ss_hot_passives_low | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_hot_passives_low |
 
-The chopped mode's rows, the project's own in `signoff/chop.limits.toml`, come from the same run. chop_offset and chop_noise_1hz are unmet and stand in `signoff/pending` with their attempts. At x8, which CI leaves to `make chop-zero-x8`, the residual offset of the 30 samples at tt reaches 230.3 uV (17.6 to 230.3 uV, 26 of 30 above 50 uV, extracted hb_opamp, build/records/chop_zero_x8.log), because the input switches' pumped charge meets the x8 tap's larger resistance (`doc/notes/chopped-mode.md`). The noise figures of the chopped mode are estimates from .noise with the choppers held in phase 1 and the folding sum over the odd harmonics to the 31st, which leave out charge injection noise and the switches' own flicker (`doc/notes/chop-noise-estimate.md`). hb_clkgen's rows come from its own bench on its schematic.
+The chopped mode's rows, the project's own in `signoff/chop.limits.toml`, come from the same run. chop_noise_1hz is unmet after three attempts and stands in `signoff/pending` with its best figure and the reason; the third attempt met it but failed cmrr_x64 and was not kept (`doc/notes/chopped-mode.md`). At x8, which CI leaves to `make chop-zero-x8`, the residual offset of the 30 samples at tt reaches 230.3 uV (17.6 to 230.3 uV, 26 of 30 above 50 uV, extracted hb_opamp, build/records/chop_zero_x8.log), because the input switches' pumped charge meets the x8 tap's larger resistance (`doc/notes/chopped-mode.md`). The noise figures of the chopped mode are estimates from .noise with the choppers held in phase 1 and the folding sum over the odd harmonics to the 31st, which leave out charge injection noise and the switches' own flicker (`doc/notes/chop-noise-estimate.md`). hb_clkgen's rows come from its own bench on its schematic.
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| chop_gain | 3 max % | 0.2836 % | ss_hot g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_dc/ss_hot_g64_1 |
-| chop_power | 2.2 max mW | 2.072 mW | tt g64=0 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_dc/tt_g64_0 |
-| chop_offset | 50 max uV | 69.8 uV | tt g64=1 sample 14 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_14 |
-| chop_ripple | 100 max mV | 32.33 mV | tt g64=1 sample 29 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_29 |
+| chop_gain | 3 max % | 0.2859 % | ss_hot g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_dc/ss_hot_g64_1 |
+| chop_power | 2.2 max mW | 2.073 mW | tt g64=0 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_dc/tt_g64_0 |
+| chop_offset | 50 max uV | 32.94 uV | tt g64=1 sample 8 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_8 |
+| chop_ripple | 100 max mV | 42.79 mV | tt g64=1 sample 15 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_15 |
 | chop_noise_1hz | 15 max nV/rtHz | 19.34 nV/rtHz | ss_hot_passives_low g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_noise/ss_hot_passives_low_g64_1 |
 | chop_modes_settle | 20 max us | 0 us | tt g64=0 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_0 |
-| chop_modes_held | 3 max % | 0.1275 % | tt g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_1 |
-| chop_idle_clock | 10 max uV | 0.08438 uV | tt g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_1 |
-| chop_pm_ph2_oa1 | 55 min deg | 65.58 deg | ss_hot_passives_low g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_1 |
-| chop_pm_ph2_oa2 | 55 min deg | 84.01 deg | ss_hot_passives_low g64=0 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_0 |
+| chop_modes_held | 3 max % | 0.1271 % | tt g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_1 |
+| chop_idle_clock | 10 max uV | 0.05469 uV | tt g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_1 |
+| chop_pm_ph2_oa1 | 55 min deg | 65.12 deg | ss_hot_passives_low g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_1 |
+| chop_pm_ph2_oa2 | 55 min deg | 83.85 deg | ss_hot_passives_low g64=0 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_0 |
 | chop_pm_ph2_buf | 55 min deg | 85.63 deg | ss_hot_passives_low g64=0 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_0 |
-| chop_startup | 20 max us | 8.584 us | tt chop=1 clk_start=0 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/startup/tt_chop_1_clk_start_0 |
+| chop_startup | 20 max us | 8.576 us | tt chop=1 clk_start=0 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/startup/tt_chop_1_clk_start_0 |
 | chop_overlap | 0.5 min ns | 0.7496 ns | ff_cold | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ff_cold |
 | chop_overlap_max | 2.5 max ns | 1.538 ns | ss_cold | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ss_cold |
 | chop_duty_high | 50.5 max % | 50.15 % | ss_hot | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ss_hot |
 | chop_duty_low | 49.5 min % | 50.07 % | ff_cold | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ff_cold |
-| chop_offset_goal (stretch) | 10 max uV | 69.8 uV | tt g64=1 sample 14 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_14 |
+| chop_offset_goal (stretch) | 10 max uV | 32.94 uV | tt g64=1 sample 8 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_8 |
 | chop_noise_10k (stretch) | 12 max nV/rtHz | 11.13 nV/rtHz | tt g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_noise/tt_g64_1 |
 
 The op-amp's own configuration judges the drawn core alone, as a unity-gain follower into 3 pF at the bridge's 0.5 V common mode:
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| pm_unity | 55 min deg | 61.31 deg | ss_hot_passives_low | extracted hb_opamp | `signoff run signoff/hb_opamp.toml`, spec/unity/ss_hot_passives_low |
+| pm_unity | 55 min deg | 61.49 deg | ss_hot_passives_low | extracted hb_opamp with wire resistance | `signoff run signoff/hb_opamp.toml`, spec/unity/ss_hot_passives_low |
 
 The typical x64 noise of the continuous mode, 14.03 nV/rtHz on the extracted op-amp (13.19 before the choppers, whose larger cascode and load currents added the rest), misses the 12 nV/rtHz stretch row, while the chopped mode's estimate at 10 kHz, 11.13 nV/rtHz, meets it. One attempt is recorded (`doc/notes/opamp-noise-attempt-1.md`), and the row stays open in `signoff/pending`, which CI prints, until three have been made. The noise figures hold the thermal noise of the res_high_po resistors only, because the kit models no flicker noise in res_high_po.
 
@@ -125,13 +125,24 @@ and the tests pass with:
 
     make test
 
-Both install what they need first (`tools/setup.sh`). `.ci/run` builds the cells, draws the core and writes its merged extraction with `make netlist`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and then runs `make test`. On a clean clone with 8 cores `.ci/run` took 822 s and 46 CPU-minutes (user time). Longer runs are make targets whose logs are kept in build/records/ and whose figures are recorded in the documents: `make chop-zero-x8` (the chopped offset at x8 over 30 samples), `make range-change` (settling after a range change, in the datasheet) and `make signoff-rc` (the whole channel configuration on the resistance extraction). While designing, one bench at one corner runs with `make bench BENCH=loop CORNER=ss_cold` (or `CONFIG=signoff/hb_opamp.toml BENCH=unity`), and `make gmid` prints the kit's gm/Id table from which the first sizes were taken.
+Both install what they need first (`tools/setup.sh`). `.ci/run` builds the cells, draws the core and writes its merged extraction with `make netlist`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and then runs `make test`. On a clean clone with 8 cores `.ci/run` took 822 s and 46 CPU-minutes (user time). Longer runs are make targets whose logs are kept in build/records/ and whose figures are recorded in the documents: `make chop-zero-x8` (the chopped offset at x8 over 30 samples), `make range-change` (settling after a range change, in the datasheet), `make range-change-rc` (the same on the resistance extraction) and `make signoff-rc` (the channel's locked rows on the resistance extraction). While designing, one bench at one corner runs with `make bench BENCH=loop CORNER=ss_cold` (or `CONFIG=signoff/hb_opamp.toml BENCH=unity`), and `make gmid` prints the kit's gm/Id table from which the first sizes were taken.
 
 ## Verification
 
 Each channel bench in `benches/` is a plain ngspice deck on hb_top, fed through a bridge of four 5 kohm arms excited from 1.0 V, with the 2 pF load made of the kit's MIM capacitor, the range and mode pins driven at g64 and chop times vdd through 10 kohm, and clk through 1 kohm from a pulse source with 1 ns edges (`benches/lib/bridge.inc`). Every bench of the continuous mode leaves chop low and the clock still. Every chopped transient starts from the continuous operating point, raises chop at once and averages vout - ref over whole chop periods from a rising clock edge. The loop benches rebuild the channel from its leaves and open each loop with a Tian probe, loop with the phases from hb_clkgen and loop_ph2 with the phase ports tied for phase 2. The benches of AC, DC and operating-point analyses, and range_change, solve with KLU, which was five times faster on the extracted op-amps (29 s against 142 s for one ac run on the resistance extraction). The noise benches keep ngspice's default solver, because KLU breaks .noise, and so do the clocked transients, because KLU made a chopped transient on the schematic more than forty times slower (over 14 minutes against 19 s).
 
-Once hb_opamp has its layout key in `signoff/hydrobridge.toml`, every channel bench simulates the extracted op-amp. Magic extracts each finger and each part of a split device as a transistor of its own (440 in hb_opamp against 34 devices), and a chopped transient of the channel on that netlist takes about thirteen times the CPU time that it takes with the fingers merged (chop_zero at tt: 337 s against 25 s, and 16 s on the schematic). The channel therefore simulates the project's own netlist of the core, Magic's capacitance-only extraction with the parallel fingers of each device merged by `tools/merge_fingers.py`, which `make netlist` writes. The sign-off checks that it matches the schematic and holds Magic's wiring capacitance. On chop_zero at tt the merged netlist gave 19.34 uV and 6.13 mV where Magic's gave 19.36 uV and 6.31 mV. Magic's extraction with wire resistance has 16,616 resistors, on which one loop run takes 132 s and one chopped transient more than ten minutes, so `make signoff-rc` runs the whole configuration on it outside CI (`signoff run signoff/hydrobridge.toml -D parasitics=rc -D extracted=`). The op-amp's own configuration, `signoff/hb_opamp.toml`, extracts it with wire resistance in CI. hb_opamp had no estimated wire loads of its own, so the decks keep only those of the wires between blocks, the phase lines' among them.
+Once hb_opamp has its layout key in `signoff/hydrobridge.toml`, every channel bench simulates the extracted op-amp. Magic extracts each finger and each part of a split device as a transistor of its own (440 in hb_opamp against 34 devices), and a chopped transient of the channel on that netlist takes about thirteen times the CPU time that it takes with the fingers merged (chop_zero at tt: 337 s against 25 s, and 16 s on the schematic). The channel therefore simulates the project's own netlist of the core, Magic's capacitance-only extraction with the parallel fingers of each device merged by `tools/merge_fingers.py`, which `make netlist` writes. The sign-off checks that it matches the schematic and holds Magic's wiring capacitance. On chop_zero at tt the merged netlist gave 19.34 uV and 6.13 mV where Magic's gave 19.36 uV and 6.31 mV. The op-amp's own configuration, `signoff/hb_opamp.toml`, extracts the core with wire resistance in CI. That netlist has 51,469 resistors after the sign-off's reduction, on which one noise run of the channel takes about ten minutes, so `make signoff-rc` runs the channel's locked rows on it outside CI (`signoff run rc/hydrobridge_rc.toml`: the same benches and locked limits, with the core's `parasitics = "rc"`). That run has not been completed. The benches that finished on the final core meet their rows:
+
+| Row | Limit | Worst on the resistance extraction | Run |
+|---|---|---|---|
+| noise_x64 | 20 max nV/rtHz | 15.59 nV/rtHz | `make signoff-rc`, spec/noise (5 corners) |
+| pm_oa1 | 55 min deg | 63.50 deg | `make signoff-rc`, spec/loop (5 corners, both ranges) |
+| pm_oa2 | 55 min deg | 84.33 deg | `make signoff-rc`, spec/loop |
+| pm_buf | 55 min deg | 85.63 deg | `make signoff-rc`, spec/loop |
+| bw_x8 | 500 min kHz | 692.8 kHz | `make signoff-rc`, spec/ac (5 corners, both ranges) |
+| bw_x64 | 80 min kHz | 85.77 kHz | `make signoff-rc`, spec/ac |
+
+These runs had the ladder's centre units in a wider sub-unit of the same resistance (`doc/notes/chopped-mode.md`), which does not enter these rows. dcgain, mismatch, power, tran, startup and model did not finish on the final core. On the drawing before the input cascodes they gave 0.160% of gain error, 1.586 mV of offset, 78.53 dB of CMRR at x64 and 2.047 mW, all met, and tran, startup and model did not finish there either. hb_opamp had no estimated wire loads of its own, so the decks keep only those of the wires between blocks, the phase lines' among them.
 
 Every bench checks the bias currents, ref and the start-up branch after its analysis, and an Error line voids the run when one is wrong (`benches/lib/state.inc`). The bias window follows hb_bias's design current, n Ut ln 8 / R with n 1.33 and two core units to each output, at the run's temperature and resistor corner, which a replica of the bias resistor gives (`benches/lib/bias_design.inc`). Each output must lie within 30% of it. Over the five sign-off corners and the three crossings the outputs lie 2% below to 7.4% above it, while a dead or a runaway reference falls far outside.
 

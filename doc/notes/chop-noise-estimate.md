@@ -36,7 +36,7 @@ Each listing is ngspice's `print line all` of the spectrum plot, with fchop_hz a
 
 ## Classification
 
-A device is chopped when one of its terminals touches a net strictly between the choppers of an hb_opamp instance and its gate is not a phase line (ph1, ph1b, ph2, ph2b). The nets are the constant `CHOPPED_NETS` of the post script: gp1 and gp2 (the pair's gates), pd1 and pd2 (the pair's drains and the input cascodes' sources), fold1 and fold2 (input cascode drains and sink drains), ns1 and ns2 (sink sources), md1 and md2 (mirror loads' drains), and ls1 and ls2 (mirror loads' sources). The switches themselves are left unfolded. Net names survive extraction where device names do not. In an rc extraction a net's other pieces are named NET__ with a suffix (fold1__3 and fold1__a_61473_n2845n4 belong to fold1), and the parasitic R elements are classed by their nets like any device.
+A device is chopped when one of its terminals touches a net strictly between the choppers of an hb_opamp instance and its gate is not a phase line (ph1, ph1b, ph2, ph2b). The nets are the constant `CHOPPED_NETS` of the post script: gp1 and gp2 (the pair's gates), fold1 and fold2 (pair drains and sink drains), ns1 and ns2 (sink sources), md1 and md2 (mirror loads' drains), and ls1 and ls2 (mirror loads' sources). The switches themselves are left unfolded. Net names survive extraction where device names do not. In an rc extraction a net's other pieces are named NET__ with a suffix (fold1__3 and fold1__a_61473_n2845n4 belong to fold1), and the parasitic R elements are classed by their nets like any device.
 
 ngspice names each listed device by its path from the top level with its type letter first (m.xdut.xoa1.x12.msky130_fd_pr__pfet_01v8_lvt). The post script follows the path through the run's run.sp and cells.spice, and through cells/hb_top.spice when the run has no hb_top of its own, to the element in hb_opamp, and takes that element's nets. A project subcircuit inside hb_opamp has its ports mapped to the op-amp's nets, and the parts below a kit device are the device's own. Devices outside every hb_opamp instance are unchopped. A path that does not resolve is an error, and so is an hb_opamp that lacks one of the chopped nets, because an extraction that lost their labels would otherwise pass as unchopped.
 

@@ -11,19 +11,19 @@ In both phases the signal from inp reaches first with the same sign, and the pai
 
 ## Sizing
 
-The pair's drains reach the fold nodes through pfet input cascodes (xcin1, xcin2, w 240, l 1), which stand between the choppers in the pair's n-well, so their own flicker is chopped. Their gate vcin is a tap at 77% of the nfet reference's degeneration (xrsref and xrcin), which tracks the pair's source over the corners. The folding cascodes carry 50 uA (26 uA before) at 400 um2 each (w 160, l 2.5), and the sinks grew by the same current to 125 uA. The mirror loads doubled with their current and were widened again (w 92), which lifts the mirror node and gives the folding cascode its headroom at ss, 85 C with low-corner passives. The mirror cascodes are w 480, l 1. The second stage carries 125 uA. The Miller capacitor has 11 units and the nulling resistor is l 8 (about 2.1 kohm).
+The folding cascodes carry 50 uA (26 uA before) at 400 um2 each (w 160, l 2.5), and the sinks grew by the same current to 125 uA. The mirror loads doubled with their current and were widened again (w 92), which lifts the mirror node and gives the folding cascode its headroom at ss, 85 C with low-corner passives. The mirror cascodes are w 480, l 1. The second stage carries 125 uA. The Miller capacitor has 11 units and the nulling resistor is l 8 (about 2.1 kohm).
 
-gm1/g_fold is read from the schematic's operating point in the unity follower: gm1 is the pair's transconductance on one side, g_fold the conductance that the folding cascode's source sees, the pair's output conductance divided by the input cascode's gain plus the sink's divided by 1 + gm Rs for its degeneration. The switch resistances are 1/gds of one switch at the same point, read before the input cascodes were added, which changed no switch's current. The input switches' figures are those of the kept width, w 24 (see Residual offset).
+gm1/g_fold is read from the schematic's operating point in the unity follower: gm1 is the pair's transconductance on one side, g_fold the pair's output conductance plus the sink's, the latter divided by 1 + gm Rs for its degeneration. The switch resistances are 1/gds of one switch at the same point. The input switches' figures are those of the kept width, w 24 (see Residual offset).
 
-| Corner | gm1/g_fold | without the input cascodes | fold switch, ohm | fold switch over the cascode's 1/gm | input switch, ohm |
-|---|---|---|---|---|---|
-| tt | 273 | 100.8 | 16.2 | 1.5% | 45.6 |
-| ss_cold | 275 | 101.0 | 17.3 | 1.5% | 73.4 |
-| ss_hot | 230 | 95.4 | 46.5 | 3.5% | 91.4 |
-| ff_cold | 251 | 99.8 | 5.7 | 0.7% | not read |
-| ss_hot_passives_low | 168 | 86.0 | 51.2 | 4.9% | 91.4 |
+| Corner | gm1/g_fold | fold switch, ohm | fold switch over the cascode's 1/gm | input switch, ohm |
+|---|---|---|---|---|
+| tt | 100.8 | 16.2 | 1.5% | 45.6 |
+| ss_cold | 101.0 | 17.3 | 1.5% | 73.4 |
+| ss_hot | 95.4 | 46.5 | 3.5% | 91.4 |
+| ff_cold | 99.8 | 5.7 | 0.7% | not read |
+| ss_hot_passives_low | 86.0 | 51.2 | 4.9% | 91.4 |
 
-The plan put gm1/g_fold at 150 to 300. Without the input cascodes it was about 100, because the pair's own output conductance (6.1 uS a side at tt) is as large as the degenerated sink's. The input cascodes divide it by their gain, and the degenerated sink then sets g_fold. The pair keeps 81 mV and the input cascode 71 mV over vdsat at ss_hot_passives_low, and the least margin of the signal path over full scale is still 60 mV, at ss_cold, set by the tail (headroom bench on the schematic). The least vds - vdsat of the signal-path devices over full scale is 60 mV (ss_cold), 65 mV (ff_cold) and 68 mV (ss_hot_passives_low), from the headroom bench on the schematic.
+The plan put gm1/g_fold at 150 to 300. It is about 100, because the pair's own output conductance (6.1 uS a side at tt) is as large as the degenerated sink's. The least vds - vdsat of the signal-path devices over full scale is 60 mV (ss_cold), 65 mV (ff_cold) and 68 mV (ss_hot_passives_low), from the headroom bench on the schematic.
 
 ## Design targets on the schematic
 
@@ -31,8 +31,8 @@ Every figure below is from `signoff sim` with `--schematic`, in phase 1 unless m
 
 | Figure | Target | Result |
 |---|---|---|
-| op-amp alone, unity, 3 pF, worst corner (ss_hot_passives_low), both phases | 65 deg | 65.98 deg with input switches of w 48, 65.41 deg with the kept w 24, 65.12 deg with the input cascodes |
-| op-amp alone, unity, tt / ss_cold / ss_hot / ff_cold, with the input cascodes | 65 deg | 77.36 / 81.03 / 73.83 / 76.01 deg |
+| op-amp alone, unity, 3 pF, worst corner (ss_hot_passives_low), both phases | 65 deg | 65.98 deg with input switches of w 48, 65.41 deg with the kept w 24 |
+| op-amp alone, unity, tt / ss_cold / ss_hot / ff_cold | 65 deg | 78.87 / 83.40 / 74.32 / 77.73 deg |
 | OA1 loop at x64, ss_hot_passives_low, both phases | 65 deg | 69.05 deg |
 | bw_x64 at ss_cold | 88 kHz | 91.05 kHz |
 | power at tt, continuous / chopped | 2.2 mW | 2.065 / 2.071 mW |
@@ -46,18 +46,18 @@ The first cut's cascodes gave 10.3 nV/rtHz each at 1 Hz, because gm1/g_fold was 
 
 ## Chopped noise
 
-The estimate is described in `doc/notes/chop-noise-estimate.md`. Before the input cascodes it gave 17.44 nV/rtHz at 1 Hz at tt and 18.89 at ss_hot on the schematic, against the 15 of chop_noise_1hz, and the four folding cascodes, which sit outside the choppers, gave 12.5 nV/rtHz of it. Their flicker reaches the input times g_fold/gm1, so the row asks for gm1/g_fold or for the cascodes' area.
+The estimate is described in `doc/notes/chop-noise-estimate.md`. On the schematic it gives 17.44 nV/rtHz at 1 Hz at tt and 18.89 at ss_hot, against the 15 of chop_noise_1hz, and the four folding cascodes, which sit outside the choppers, give 12.5 nV/rtHz of it. Their flicker reaches the input times g_fold/gm1, so the row asks for gm1/g_fold or for the cascodes' area. The row is unmet after three attempts.
 
 | Attempt | Change | 1 Hz, tt | 1 Hz, ss_hot | 1 Hz, ss_hot_passives_low | unity, ss_hot_passives_low | Kept |
 |---|---|---|---|---|---|---|
 | 1 | folding cascodes 400 um2, gm1/g_fold 100 | 17.44 | 18.89 | 19.34 | 65.98 deg | yes |
 | 2a | loads' degeneration halved and the cascode gate 30 mV higher (gm1/g_fold 110) | 16.83 | 19.24 | not run | 68.23 deg | no |
 | 2b | folding cascodes 800 um2 (w 320, l 2.5) | 14.71 | 16.48 | not run | 58.88 deg | no |
-| 3 | pfet input cascodes w 240, l 1, gate at 77% of sref (gm1/g_fold 273) | 13.11 | 14.55 | 14.98 | 65.12 deg | yes |
+| 3 | pfet input cascodes (w 240, l 1) between the pair's drains and the fold nodes, gate at 77% of sref (gm1/g_fold 273) | 13.11 | 14.55 | 14.98 | 65.12 deg | no |
 
-Attempt 2b showed the trade: the folding cascodes' area sets their flicker, and their capacitance on the fold nodes sets the fold pole, so a larger cascode costs the margin at the fifth corner. Attempt 3 raises gm1/g_fold instead, with a cascode on the pair's drains inside the choppers, which divides the pair's output conductance by its gain. Everything outside the folding cascodes (the pair, sinks, resistors, the ladder, the mirror cascodes and the bias) gives 11.1 to 13.2 nV/rtHz of the estimate at the five corners, which no cascode change can move. A narrower input cascode (w 200) keeps 65.35 deg but gives 15.29 nV/rtHz at ss_hot_passives_low, w 220 gives 65.26 deg and 15.12, and w 320 costs another 0.7 deg. The nulling resistor does not recover the margin (l 7: 61.83 deg, l 9: 64.40 deg). With the gate tapped at 73% of sref instead of 77%, w 240 gives 64.96 deg and 14.92 nV/rtHz. fchop of 2 MHz (clk at 4 MHz) moves the estimate by less than 0.1 nV/rtHz, because the folded flicker of the chopped devices is already small. The unity bench sweeps from 1 Hz, because the input cascodes put the dominant pole near 17 Hz at ss_cold. Each figure of the table is from `signoff sim` on the schematic, with a copy of the cell in place of cells/hb_opamp.spice.
+Attempt 2b showed the trade: the folding cascodes' area sets their flicker, and their capacitance on the fold nodes sets the fold pole, so a larger cascode costs the margin at the fifth corner. Attempt 3 raised gm1/g_fold instead, with a cascode on each of the pair's drains inside the choppers, whose own flicker is therefore chopped and which divides the pair's output conductance by its gain. Its gate vcin was a tap on the nfet reference's degeneration (xrsref l 10.3 over xrcin l 33.55). Everything outside the folding cascodes (the pair, sinks, resistors, the ladder, the mirror cascodes and the bias) gives 11.1 to 13.2 nV/rtHz of the estimate at the five corners, which no cascode change can move. A narrower input cascode (w 200) gave 15.29 nV/rtHz at ss_hot_passives_low, w 220 gave 15.12, and w 320 cost another 0.7 deg; the nulling resistor did not recover the margin (l 7: 61.83 deg, l 9: 64.40 deg), and fchop of 2 MHz moved the estimate by less than 0.1 nV/rtHz. The table's figures are from `signoff sim` on the schematic, with a copy of the cell in place of cells/hb_opamp.spice.
 
-On the drawn core (merged capacitance-only extraction, with the gate-node dummies of the next section) the estimate is 13.12, 12.01, 14.56, 13.66 and 14.99 nV/rtHz at tt, ss_cold, ss_hot, ff_cold and ss_hot_passives_low (`signoff sim signoff/hydrobridge.toml chop_noise --at g64=1` at the five corners), so the row is met with 0.01 nV/rtHz to spare at the fifth corner, within the estimate's own uncertainty. chop_noise_10k, a stretch row at tt, gives 11.11 nV/rtHz there.
+Attempt 3 was drawn and met the row on the drawn core (13.12, 12.01, 14.56, 13.66 and 14.99 nV/rtHz at tt, ss_cold, ss_hot, ff_cold and ss_hot_passives_low, merged capacitance-only extraction), but the sign-off run failed cmrr_x64: 63.17 dB in the worst of 30 samples on the drawn core and 66.04 dB on the schematic, against 76.5 dB before and 84.07 dB on the schematic without the input cascodes (`signoff sim signoff/hydrobridge.toml mismatch --corner tt --at g64=1 --samples 30 --schematic`). vcin is set by the reference, so the input cascodes pin the pair's drain while its source follows the input common mode. The pair's vds fell from 0.53 to 0.26 V at tt, its output conductance tripled, and a common-mode step now reaches the fold nodes as a difference through the pair's mismatch. At 0.45 V of common mode the pair also kept only 24 mV over vdsat at ss_hot_passives_low. The input cascodes were therefore taken out again. A cascode gate that follows the common source, so that the pair's vds stays constant, would keep both rows and is the next step.
 
 ## Residual offset
 
@@ -76,10 +76,10 @@ The residual offset is the period-averaged (vout - ref)/G at zero input, x64, ov
 |---|---|---|---|---|
 | 1 | input switches w 48 | 57.0 uV | 71.4 uV (sign-off run) | no |
 | 2 | input switches w 24 (46 ohm at tt, 73 at ss_cold) | 53.4 uV | 69.8 uV (sign-off run) | yes |
-| 3 | the ladder's two centre units at 4.3 times the area (w 11.46, l 16.35, the same 500 ohm at tt), and a dummy switch (w 18) on each gate node for each input switch, driven by the complementary phase | 34.5 uV, with the input cascodes | 49.5 uV, with the input cascodes | yes |
+| 3 | the ladder's two centre units at four times the area (four by four sub-units in place of two by two), and a dummy switch (w 18) on each gate node for each input switch, driven by the complementary phase | 34.7 uV, with the first cut of the centre units | 32.9 uV (sign-off run) | yes |
 
-Attempt 3 acts on the two largest terms that chopping leaves. The centre units' area lowers the ladder term from 16.6 to 12.0 uV one sigma. The dummies take back the charge that each input switch leaves on its gate node, because each dummy's gate moves opposite to its switch's, which moves the nominal offset from -15.9 to -11.9 uV at x64 and from +101.6 to -1.6 uV at x8 (w 12: +30 uV, w 24: -37 uV at x8). Longer loads (w 184, l 2) would lower the op-amps' term but cost 5.4 deg of unity margin at ss_hot_passives_low, so they were not tried further. The dummies and the input cascodes add instances, so the mismatch draws of the later cells differ from those of attempt 2, and the figures compare distributions, not samples.
+Attempt 3 acts on the two largest terms that chopping leaves. Larger centre units lower the ladder term (a first cut at 4.3 times the area took it from 16.6 to 12.0 uV one sigma). The dummies, whose gates move opposite to the input switches', inject charge of the opposite sign onto the gate nodes at every phase change. Because the phases overlap, the two dummies on one gate node switch in opposite directions at each change, so their net effect follows the timing of the edges rather than a simple charge balance. Without the input cascodes they moved the nominal offset at tt from -15.9 to -11.9 uV at x64 and from +101.6 to -1.6 uV at x8 (w 12: +30 uV, w 24: -37 uV at x8). With the input cascodes of the third noise attempt, which were not kept, the nominal x8 offset was -14.2, -24.4 and -43.6 uV at tt, ss_cold and ff_cold, against +87.6, +73.5 and +52.8 uV without the dummies, all on the schematic. Longer loads (w 184, l 2) would lower the op-amps' term but cost 5.4 deg of unity margin at ss_hot_passives_low, so they were not tried further. The dummies and the input cascodes add instances, so the mismatch draws of the later cells differ from those of attempt 2, and the figures compare distributions, not samples.
 
-With every change of this note, the 30 samples at x64, tt, lie at -9.7 uV mean and 9.9 uV one sigma on the schematic (worst 34.5 uV, `signoff sim signoff/hydrobridge.toml chop_zero --corner tt --at g64=1 --samples 30 --schematic`) and at -12.6 uV mean and 12.4 uV one sigma on the drawn core (worst 49.5 uV in sample 13, the same command without --schematic). chop_offset is therefore met with 0.5 uV to spare, and its worst sample lies about three sigma from the mean. The drawn core's larger spread comes from its wiring, among it unequal phase coupling onto the fold nodes (fold1 to ph1b 0.82 fF against 0.11 fF on fold2), which the pair's riser clusters, not mirrored by net, make hard to balance. The ladder's centre units trade a little gain accuracy: their width terms leave them within 0.2% of the other units away from tt, which moves the x64 gain by up to 0.2%, against the 3% of gain_error. The x8 offset over 30 samples is run by `make chop-zero-x8` and recorded in the README.
+With attempt 3 the 30 samples at x64, tt, lie at -12.8 uV mean and 11.7 uV one sigma on the drawn core (worst 32.9 uV in sample 8, `signoff run signoff/hydrobridge.toml`, spec/chop_zero), so chop_offset is met. The drawn core's spread is wider than the schematic's, partly from unequal phase coupling onto the fold nodes (fold1 to ph1b 0.82 fF against 0.11 fF on fold2), which the pair's riser clusters, not mirrored by net, make hard to balance. The first cut of the centre units used a wider sub-unit (w 11.46, l 16.35) for the same 500 ohm at tt, but the kit's head resistance goes with 1/w and has no temperature coefficient, so those units moved the x64 gain by 0.36% from -40 to 85 C. Four by four standard sub-units track the rest of the string at every corner and temperature. The x8 offset over 30 samples is run by `make chop-zero-x8` and recorded in the README.
 
 The centre units' size is typed into cells/hb_ladder.py, which writes cells/hb_ladder.spice.

@@ -4,22 +4,21 @@ The core is drawn by layout/hb_opamp.tcl, which Magic runs in batch (`make layou
 
 ## Floorplan
 
-The pfets stand in a row above a horizontal routing channel and the nfets and bias resistors hang in a row below it. The Miller array lies in a second tier under the fold path. The drawn core is 326.0 um wide and 297.8 um high (97,068 um2, against 90,276 um2 before the input cascodes and the gate-node dummies and 127,500 um2 before the choppers), and the outlines of the generated cells cover 41.0% of it.
+The pfets stand in a row above a horizontal routing channel and the nfets and bias resistors hang in a row below it. The Miller array lies in a second tier under the fold path. The drawn core is 326.0 um wide and 279.1 um high (90,985 um2, against 127,500 um2 for the core before the choppers), and the outlines of the generated cells cover 42.8% of it.
 
 | Row | Left to right |
 |---|---|
-| pfet | xload in four rows; xdiode with xnsrc over it; xcasc under xtail; the input chopper xsi1, xsi3, xsi4, xsi2 with the gate-node dummies xdi1, xdi3, xdi4, xdi2 over them, under the input cross-quad, and the input cascodes xcin1, xcin2 in A B B A over it; xsm1, xsm3, xsm4, xsm2; xcp1, xcp2 in A B B A; xld1, xld2 in A B B A, with xrl1, xrl2 and xrlrep over them; xprep with xlrep over it |
-| nfet | xrcp, xrpc, xrcn, xrscp, xrspc, xrsref, xrcin, xrs1, xrs2; xnref with xpcsink and xcpsink under it; xsink1, xsink2 as a cross-quad; xsf1, xsf3, xsf4, xsf2; xcn1, xcn2 in A B B A; xdrive; xrzero |
+| pfet | xload in four rows; xdiode with xnsrc over it; xcasc under xtail; the input chopper xsi1, xsi3, xsi4, xsi2 with the gate-node dummies xdi1, xdi3, xdi4, xdi2 over them, under the input cross-quad; xsm1, xsm3, xsm4, xsm2; xcp1, xcp2 in A B B A; xld1, xld2 in A B B A, with xrl1, xrl2 and xrlrep over them; xprep with xlrep over it |
+| nfet | xrcp, xrpc, xrcn, xrscp, xrspc, xrsref, xrs1, xrs2; xnref with xpcsink and xcpsink under it; xsink1, xsink2 as a cross-quad; xsf1, xsf3, xsf4, xsf2; xcn1, xcn2 in A B B A; xdrive; xrzero |
 | under the nfet row | the Miller array, 6 units over 5, from under the sinks to beside xrzero |
 
-The sinks are centred under the pair (both on x = 193.4 um), and the fold chopper stands under the pfet cascodes with the folding cascodes beside it. In both bands together, `first` runs on 66 um of track, `mirror` on 79 um, `zero` on 4 um, the folds on 125 and 126 um, cs1 and cs2 on 51 and 36 um, inp and inn on 4.5 and 8 um, gp1 and gp2 on 34 and 36 um, and vcin on 177 um. pd1 and pd2 stay out of the channel. xdiode stands between xload and xtail, the two large devices that it mirrors, and xnref beside the sinks. The mirror loads' replica xlrep stands at the end of the load group.
+The sinks are centred under the pair (both on x = 193.4 um), and the fold chopper stands under the pfet cascodes with the folding cascodes beside it. In both bands together, `first` runs on 66 um of track, `mirror` on 79 um, `zero` on 4 um, the folds on 108 and 130 um, cs1 and cs2 on 51 and 36 um, inp and inn on 4.5 and 8 um, and gp1 and gp2 on 36 and 34 um. xdiode stands between xload and xtail, the two large devices that it mirrors, and xnref beside the sinks. The mirror loads' replica xlrep stands at the end of the load group.
 
 ## Matching
 
 | Group | Drawn as |
 |---|---|
-| input pair | cross-quad of the four half devices, xin1a xin2a over xin2b xin1b, each half one row of 12 fingers of 26 um, with a one-finger dummy at each end of both rows whose drain, gate, source and body are on `common`; one n-well over the quad and the input cascodes, tied to `common` through the guard rings, and a wired vss ring round the well |
-| input cascodes | one row 5 um over the cross-quad, xcin1 xcin2 xcin2 xcin1, centred on the pair's axis, each part 12 fingers of 10 um; body and guard ring on `common` |
+| input pair | cross-quad of the four half devices, xin1a xin2a over xin2b xin1b, each half one row of 12 fingers of 26 um, with a one-finger dummy at each end of both rows whose drain, gate, source and body are on `common`; one n-well over the quad, tied to `common` through the guard rings, and a wired vss ring round the well |
 | input chopper | four switches under the pair, mirrored about its axis: xsi1 and xsi3 (on inp) to the left, xsi4 and xsi2 (on inn) to the right, each in its own ring with its gate-node dummy in a ring right over it (xdi1, xdi3, xdi4, xdi2), the dummy's gate-node riser on the switch's; the group is centred on the quarter micron nearest the pair's axis, where the 0.5 um riser grid is symmetric, and where two riser places are equally near, the left half takes the left one and the right half the right one |
 | tail and tail cascode | xcasc under xtail, one n-well on vdd, 4 um from the pair's vss ring |
 | folding sinks | cross-quad of halves of five fingers, xsink1 xsink2 over xsink2 xsink1, with shared guard ring sides; xrs1 and xrs2 side by side |
@@ -34,8 +33,6 @@ Fingers wider than 27 um are split so that every diffusion lies within 15 um of 
 
 Each source and drain column of a part gets a via to a metal2 strap across the part. The straps are up to 2 um wide on the nets that carry a stage's current (vdd, vss, tail, common and out) and 0.6 um on the signal nets. Every terminal has one metal3 riser that passes through all parts of its device and ends on its net's track in the channel, and a wide part's supply terminal gets one riser every 16 um. Risers are kept 1 um apart on a 0.5 um grid wherever their spans overlap.
 
-The pair's drains and the input cascodes' sources are the exception. pd1 and pd2 run on two local metal2 tracks, 1 um apart in the gap between the upper pair row and the cascodes, and each half of the pair and each cascode part has one riser to its track. Both tracks are drawn over the same 50 um, so each of pd1 and pd2 has 50 um of track and 63 um of riser. The folds reach the channel from the cascodes' drains. The cascode row's risers keep 3 um clear of the input chopper, because the inner parts would otherwise take fold2 alone past its phase metal.
-
 The channel has two bands of 0.5 um metal2 tracks at a 1 um pitch: the pfet row's risers end in the upper band and the nfet row's in the lower band. A net used by both rows has one metal3 jumper between its two tracks. The order of each band keeps the high-impedance nets in the middle of the channel and the phase lines at its edges:
 
 | Band | Bottom to top |
@@ -43,7 +40,7 @@ The channel has two bands of 0.5 um metal2 tracks at a 1 um pitch: the pfet row'
 | nfet | ph1 ph2, vss, bias nets, ns1 ns2, out, cs1 cs2, fold1 fold2, vss, zero mirror first |
 | pfet | first mirror, vss, out ibias and bias nets, tail common, mirror nodes, fold1 fold2, vss, ph1 ph2 ph1b ph2b, vss, inp inn gp1 gp2 |
 
-A vss track therefore stands between the phase lines and every high-impedance net and input. The phase jumpers stand at the input chopper, left of every track of first, mirror and zero. The script stops if any phase metal crosses a track or riser of first, zero or mirror, and it lists the phase crossings with the input nets, which occur only within the input chopper. In the extraction the four phase lines couple 0.014 fF to first, mirror and zero together, and 3.6, 3.2, 1.4 and 1.4 fF to inp, inn, gp1 and gp2. Each input's coupling is split evenly between ph1 and ph2 (1.79 and 1.80 fF on inp, 1.58 and 1.59 fF on inn), so the complementary edges of a phase change inject opposite charges into it. The phase jumpers also cross the vcin tracks, as they cross the other bias nets, and vcin couples 0.12 fF to each of ph1 and ph2. The folds couple 1.82 and 2.71 fF to ph1 and 1.75 and 2.01 fF to ph2, because fold2's risers from the inner cascode parts pass 2.5 um from the ph1 riser of xsi2.
+A vss track therefore stands between the phase lines and every high-impedance net and input. The phase jumpers stand at the input chopper, left of every track of first, mirror and zero. The script stops if any phase metal crosses a track or riser of first, zero or mirror, and it lists the phase crossings with the input nets, which occur only within the input chopper. In the extraction the four phase lines couple 0.014 fF to first, mirror and zero together, and 3.6, 3.2, 1.4 and 1.7 fF to inp, inn, gp1 and gp2. Each input's coupling is split evenly between ph1 and ph2 (1.79 and 1.80 fF on inp, 1.58 and 1.59 fF on inn), so the complementary edges of a phase change inject opposite charges into it.
 
 The supplies are metal4 straps over the outer tracks of each band, 12 um wide for vss over the nfet band and 10 um for vdd over the pfet band, and the supply risers land on them through via3 arrays. A p-tap strip with metal1 and a 1 um metal2 line runs the whole width between the channel and the pfet row, and takes the pfet row's vss risers. A metal3 spine at each end of the channel joins the vss strap, the shields and the strip. Every guard ring is wired: the generators' rings get metal1 with contacts along their top side and a riser to their net, the resistors' rings included, and the ring round the pair's well is drawn with metal1 all round.
 
@@ -57,9 +54,9 @@ The Miller array's bottom plates are joined by metal4 stubs through both rows to
 
 ## Extraction with wire resistance
 
-signoff/hb_opamp.toml extracts the core with wire resistance (`parasitics = "rc"`). The extraction takes 40 to 55 s in `signoff run signoff/hb_opamp.toml` (both extractions, with the machine shared) and gives a netlist of 512 devices, 51,469 resistors and 8354 fF of wiring capacitance. Most resistors lie on vss, common and vdd (32,183, 9207 and 6859), in the guard rings and the source straps. Magic's own network grew only from 93,630 to 96,821 resistors with the input cascodes, but the sign-off's reduction to the kept nodes now leaves four times the 13,460 of the core before them, most of the difference on vss and common. The channel's configuration simulates the capacitance-only extraction with merged fingers by default, and `-D parasitics=rc -D extracted=` (or `make signoff-rc`) runs it on the resistance extraction (doc/notes/opamp-rc-extraction.md).
+signoff/hb_opamp.toml extracts the core with wire resistance (`parasitics = "rc"`). The extraction takes 35 to 50 s in `signoff run signoff/hb_opamp.toml` (both extractions, with the machine shared) and gives a netlist of 463 devices, 14,715 resistors and 7887 fF of wiring capacitance. Most resistors lie on vdd, vss and common (6859, 3364 and 1638), in the guard rings and the source straps. The channel's configuration simulates the capacitance-only extraction with merged fingers by default, and `make signoff-rc` (`rc/hydrobridge_rc.toml`) runs its locked rows on the resistance extraction (doc/notes/opamp-rc-extraction.md).
 
-The wiring on the signal nets is 192 fF on `first`, 248 fF on `mirror`, 184 and 197 fF on the folds, 117 and 112 fF on cs1 and cs2, 21 fF on each of inp and inn, 212 and 206 fF on gp1 and gp2, 154 and 151 fF on pd1 and pd2, and 218 fF on vcin. Most of it lies inside the devices, between a drain's straps and columns and the source and gate beside them. Magic also reports 897 fF between `out` and `zero` beside the units, which the margins below include. The capm plates shield that coupling in silicon, and with it taken out `python3 tools/miller_plates.py` gives pm_unity 59.17 deg at ss_hot_passives_low, 1.1 to 2.2 deg below the extracted margins at the five corners.
+On the drawing before the gate-node dummies, the wiring on the signal nets was 191 fF on `first`, 247 fF on `mirror`, 228 and 234 fF on the folds, 116 and 111 fF on cs1 and cs2, 21 fF on each of inp and inn, and 196 fF on each of gp1 and gp2. Most of it lies inside the devices, between a drain's straps and columns and the source and gate beside them. Magic also reports 897 fF between `out` and `zero` beside the units, which the margins below include. The capm plates shield that coupling in silicon, and with it taken out `python3 tools/miller_plates.py` gives pm_unity 59.18 deg at ss_hot_passives_low, 1.1 to 2.2 deg below the extracted margins at the five corners.
 
 ## Results
 
@@ -67,18 +64,18 @@ The wiring on the signal nets is 192 fF on `first`, 248 fF on `mirror`, 184 and 
 
 | Corner | pm_unity, extracted with resistance | pm_unity, schematic |
 |---|---|---|
-| tt | 72.48 deg | 77.56 deg |
-| ss_cold | 75.64 deg | 81.30 deg |
-| ss_hot | 69.13 deg | 74.08 deg |
-| ff_cold | 71.54 deg | 76.21 deg |
-| ss_hot_passives_low | 61.56 deg | 65.23 deg |
+| tt | 73.53 deg | 78.66 deg |
+| ss_cold | 77.64 deg | 83.15 deg |
+| ss_hot | 69.05 deg | 74.12 deg |
+| ff_cold | 72.84 deg | 77.57 deg |
+| ss_hot_passives_low | 61.49 deg | 65.56 deg |
 
-The schematic's margins are from `signoff sim signoff/hb_opamp.toml unity --corner CORNER --schematic`. The channel on the resistance extraction of both op-amps, before the gate-node dummies were drawn:
+The schematic's margins are from `signoff sim signoff/hb_opamp.toml unity --corner CORNER --schematic`. The channel on the resistance extraction of both op-amps, on the drawing before the gate-node dummies:
 
 | Figure | Extracted with resistance | Capacitance only, merged | Schematic | Command |
 |---|---|---|---|---|
-| bw_x64 at ss_cold | 86.49 kHz | 87.86 kHz | 91.34 kHz | `signoff sim signoff/hydrobridge.toml ac --corner ss_cold --at g64=1 -D parasitics=rc -D extracted=` |
-| pm_oa1 at ss_hot_passives_low, x64 | 63.85 deg | 64.47 deg | 67.58 deg | `signoff sim signoff/hydrobridge.toml loop --corner ss_hot_passives_low --at g64=1 -D parasitics=rc -D extracted=` |
+| bw_x64 at ss_cold | 86.54 kHz | 87.61 kHz | 91.07 kHz | `signoff sim signoff/hydrobridge.toml ac --corner ss_cold --at g64=1 -D parasitics=rc -D extracted=` |
+| pm_oa1 at ss_hot_passives_low, x64 | 64.68 deg | 65.58 deg | 68.79 deg | `signoff sim signoff/hydrobridge.toml loop --corner ss_hot_passives_low --at g64=1 -D parasitics=rc -D extracted=` |
 
 The capacitance-only and schematic columns come from the same commands without the `-D` options and with `--schematic`.
 
@@ -87,9 +84,9 @@ The capacitance-only and schematic columns come from the same commands without t
 | Patch | Change, in the script and where named in the schematic | Fails |
 |---|---|---|
 | crossed_diagonal | the gate of xin1b on gp2, script only | lvs (hb_opamp) |
-| nulling_resistor_short | a metal3 strap from the first track to the zero track, and xrzero and the Miller units on first | pm_oa1 (-17.88 deg at ss_hot_passives_low, x64) |
-| compensation_triple | 33 Miller units instead of 11 | bw_x64 (28.99 kHz at ss_cold) |
-| fold_chopper_swapped | xsf1, xsf2 on ph2 and xsf3, xsf4 on ph1 | gain_error (100% at tt, x64, against 0.060% without it) |
+| nulling_resistor_short | a metal3 strap from the first track to the zero track, and xrzero and the Miller units on first | pm_oa1 (-19.41 deg at ss_hot_passives_low, x64) |
+| compensation_triple | 33 Miller units instead of 11 | bw_x64 (28.92 kHz at ss_cold) |
+| fold_chopper_swapped | xsf1, xsf2 on ph2 and xsf3, xsf4 on ph1 | gain_error (100% at tt, x64, against 0.078% without it) |
 
 Each applies with `patch -p1`, and the last three still pass LVS with the patched schematic. Their figures are from `signoff sim signoff/hydrobridge.toml` with the row's bench, corner and range on a patched copy, on the channel's default netlist of the core. The crossed diagonal builds with `make layout` alone, because the extraction of `make netlist` refuses a layout that does not match.
 
@@ -113,11 +110,10 @@ Each applies with `patch -p1`, and the last three still pass LVS with the patche
 | 51 tap.11 violations (P-tap to N-well) | the n-well painted over the mirror group reached the resistors placed over the loads | the n-well stops 3.5 um below them |
 | 16 LU.3 violations | the generators' ring contacts were cut to 30% of each side to shorten the resistance extraction, which left the middle of xtail's rows beyond reach | full ring contacts kept |
 | dcgain on the resistance extraction did not finish within signoff's 30 minutes | see doc/notes/opamp-rc-extraction.md | the channel simulates the capacitance-only extraction with merged fingers by default |
-| no free riser slot for ph1 at xsi1 | the input cascodes, placed before the input chopper, took the few riser places over its switches | the chopper is placed ahead of the input cascodes |
-| fold2 coupled 4.6 fF to ph1 against 1.8 fF on fold1 | the risers of the inner cascode parts, which carry fold2, were picked over the input chopper | the cascode row's risers keep 3 um clear of the chopper (2.7 against 1.8 fF) |
 | mirror crosses ph1b at 239.5, 48.0 | the ph1b and ph2b tracks, run from the mirror chopper to the gate-node dummies, crossed the risers of first and mirror beside the pfet cascodes | the mirror chopper stands left of the pfet cascodes |
-| the input chopper's risers did not mirror | its group was centred on the pair's axis (193.37 um), where the 0.5 um riser grid is not symmetric | the group is centred on 193.25 um; the worst chopped offset of the 30 samples fell from 38.6 to 28.8 uV on the core without the input cascodes |
+| the input chopper's risers did not mirror | its group was centred on the pair's axis (193.37 um), where the 0.5 um riser grid is not symmetric | the group is centred on 193.25 um; the worst chopped offset of the 30 samples fell from 38.6 to 28.8 uV |
+| cmrr_x64 fell to 63.2 dB with pfet input cascodes drawn over the cross-quad | see doc/notes/chopped-mode.md | the input cascodes were taken out of the schematic and the drawing |
 
 ## Limits of this cut
 
-The folding cascodes stand 30 um right of the pfet cascodes, which lengthens the tracks of first, mirror, cs1 and cs2 by about that much. The bottom left of the cell, under the bias resistors and beside the short row of the Miller array, holds no device. The folds' coupling to ph1 still differs by 0.9 fF, where the core before the input cascodes had 0.05 fF, because the inner cascode parts stand over the input chopper and the row leaves no riser place farther out. Antennas and the pair well's capacitance to the substrate (which the tech file extracts only under deep n-well) are not checked.
+The folding cascodes stand 30 um right of the pfet cascodes, which lengthens the tracks of first, mirror, cs1 and cs2 by about that much. The bottom left of the cell, under the bias resistors and beside the short row of the Miller array, holds no device. Antennas and the pair well's capacitance to the substrate (which the tech file extracts only under deep n-well) are not checked.

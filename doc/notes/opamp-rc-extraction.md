@@ -1,6 +1,6 @@
 # hb_opamp extracted with wire resistance
 
-With `parasitics = "rc"` the sign-off runs Magic's resistance extraction without its own simplification and then reduces the network to the nodes that the devices and capacitances need. For the chopped core this leaves 455 devices and about 13,500 resistors, most of them on vdd, vss and common. They come from the generators' guard rings, whose contacts to the tap each become a node, and from the via arrays of the wide source straps.
+With `parasitics = "rc"` the sign-off runs Magic's resistance extraction without its own simplification and then reduces the network to the nodes that the devices and capacitances need. For the chopped core before the input cascodes this left 455 devices and about 13,500 resistors, most of them on vdd, vss and common. They come from the generators' guard rings, whose contacts to the tap each become a node, and from the via arrays of the wide source straps. The final core, with the gate-node dummies, leaves 463 devices and 14,715 resistors. A drawing with pfet input cascodes over the cross-quad, not kept (doc/notes/chopped-mode.md), left 512 devices and 51,469 resistors (32,183 on vss): the reduction kept 466 inner nodes of vss, none of which touches a device or a capacitance, each with 180 to 250 resistors. The raw network had grown by only a few percent, so the reduction, which leaves a node with more than about 100 connections, stopped early on the larger vss ring round the pair's well and the cascode row.
 
 ## Run time
 
@@ -16,6 +16,8 @@ Every figure below is one `signoff sim` run, on a machine shared with two other 
 | loop, ss_hot_passives_low, x64, KLU | resistance | 2 min 56 s |
 | ac, ss_cold, x64, KLU | resistance | 1 min 41 s |
 | dcgain, tt, x64, KLU | capacitance only, fingers merged | 12 s |
+
+On that drawing the same benches ran two to three times longer: a noise run took 9 to 15 minutes and a loop run 3 to 6 minutes at the five corners, with the machine shared by other runs.
 
 A full channel sign-off on the resistance extraction with the sparse solver would therefore have run many CPU-hours, and its dcgain runs would have failed on signoff's time-out. The benches now use KLU except the noise benches, and the channel simulates the capacitance-only extraction with merged fingers by default. `make signoff-rc` runs the channel on the resistance extraction outside CI.
 
