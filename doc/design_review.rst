@@ -413,8 +413,8 @@ last column names the run that covers each one.
      - Wide supply straps on metal4 over each row, each mirror's reference beside its mirrored
        devices, and ``parasitics = "rc"`` for hb_opamp in its own configuration. The channel's
        locked rows run on the resistance extraction by ``make signoff-rc``
-       (``rc/hydrobridge_rc.toml``), outside CI, because its 51,469 resistors make one noise run
-       take about ten minutes.
+       (``rc/hydrobridge_rc.toml``), outside CI, because its 14,715 resistors make one noise run
+       take about four minutes and one dcgain run about ten.
      - ``signoff run signoff/hb_opamp.toml``; ``make signoff-rc``.
    * - L2
      - The pending row on the Miller plates blamed the sign-off alone.

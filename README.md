@@ -72,7 +72,7 @@ Every figure is the worst over the five sign-off corners, tt (1.8 V, 25 C), ss_c
 | noise_x64_typ (stretch) | 12 max nV/rtHz | 14.03 nV/rtHz | tt g64=1 | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/noise/tt_g64_1 |
 | thd_x8 (stretch) | -60 max dBc | -100.4 dBc | ss_hot_passives_low | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_hot_passives_low |
 
-The chopped mode's rows, the project's own in `signoff/chop.limits.toml`, come from the same run. chop_noise_1hz is unmet after three attempts and stands in `signoff/pending` with its best figure and the reason; the third attempt met it but failed cmrr_x64 and was not kept (`doc/notes/chopped-mode.md`). At x8, which CI leaves to `make chop-zero-x8`, the residual offset of the 30 samples at tt reaches 230.3 uV (17.6 to 230.3 uV, 26 of 30 above 50 uV, extracted hb_opamp, build/records/chop_zero_x8.log), because the input switches' pumped charge meets the x8 tap's larger resistance (`doc/notes/chopped-mode.md`). The noise figures of the chopped mode are estimates from .noise with the choppers held in phase 1 and the folding sum over the odd harmonics to the 31st, which leave out charge injection noise and the switches' own flicker (`doc/notes/chop-noise-estimate.md`). hb_clkgen's rows come from its own bench on its schematic.
+The chopped mode's rows, the project's own in `signoff/chop.limits.toml`, come from the same run. chop_noise_1hz is unmet after three attempts and stands in `signoff/pending` with its best figure and the reason; the third attempt met it but failed cmrr_x64 and was not kept (`doc/notes/chopped-mode.md`). At x8, which CI leaves to `make chop-zero-x8`, the residual offset of the 30 samples at tt reaches 124.8 uV (0.06 to 124.8 uV, 6 of 30 above 50 uV, extracted hb_opamp, build/records/chop_zero_x8.log), against 230.3 uV before the gate-node dummies and the larger centre units, because the x8 tap's larger resistance scales the terms that chopping leaves (`doc/notes/chopped-mode.md`). The noise figures of the chopped mode are estimates from .noise with the choppers held in phase 1 and the folding sum over the odd harmonics to the 31st, which leave out charge injection noise and the switches' own flicker (`doc/notes/chop-noise-estimate.md`). hb_clkgen's rows come from its own bench on its schematic.
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -125,24 +125,29 @@ and the tests pass with:
 
     make test
 
-Both install what they need first (`tools/setup.sh`). `.ci/run` builds the cells, draws the core and writes its merged extraction with `make netlist`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and then runs `make test`. On a clean clone with 8 cores `.ci/run` took 822 s and 46 CPU-minutes (user time). Longer runs are make targets whose logs are kept in build/records/ and whose figures are recorded in the documents: `make chop-zero-x8` (the chopped offset at x8 over 30 samples), `make range-change` (settling after a range change, in the datasheet), `make range-change-rc` (the same on the resistance extraction) and `make signoff-rc` (the channel's locked rows on the resistance extraction). While designing, one bench at one corner runs with `make bench BENCH=loop CORNER=ss_cold` (or `CONFIG=signoff/hb_opamp.toml BENCH=unity`), and `make gmid` prints the kit's gm/Id table from which the first sizes were taken.
+Both install what they need first (`tools/setup.sh`). `.ci/run` builds the cells, draws the core and writes its merged extraction with `make netlist`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and then runs `make test`. On a clean clone with 8 cores `.ci/run` took 1819 s and 84 CPU-minutes (user time) while other simulations shared the machine. Longer runs are make targets whose logs are kept in build/records/ and whose figures are recorded in the documents: `make chop-zero-x8` (the chopped offset at x8 over 30 samples), `make range-change` (settling after a range change, in the datasheet), `make range-change-rc` (the same on the resistance extraction) and `make signoff-rc` (the channel's locked rows on the resistance extraction). While designing, one bench at one corner runs with `make bench BENCH=loop CORNER=ss_cold` (or `CONFIG=signoff/hb_opamp.toml BENCH=unity`), and `make gmid` prints the kit's gm/Id table from which the first sizes were taken.
 
 ## Verification
 
 Each channel bench in `benches/` is a plain ngspice deck on hb_top, fed through a bridge of four 5 kohm arms excited from 1.0 V, with the 2 pF load made of the kit's MIM capacitor, the range and mode pins driven at g64 and chop times vdd through 10 kohm, and clk through 1 kohm from a pulse source with 1 ns edges (`benches/lib/bridge.inc`). Every bench of the continuous mode leaves chop low and the clock still. Every chopped transient starts from the continuous operating point, raises chop at once and averages vout - ref over whole chop periods from a rising clock edge. The loop benches rebuild the channel from its leaves and open each loop with a Tian probe, loop with the phases from hb_clkgen and loop_ph2 with the phase ports tied for phase 2. The benches of AC, DC and operating-point analyses, and range_change, solve with KLU, which was five times faster on the extracted op-amps (29 s against 142 s for one ac run on the resistance extraction). The noise benches keep ngspice's default solver, because KLU breaks .noise, and so do the clocked transients, because KLU made a chopped transient on the schematic more than forty times slower (over 14 minutes against 19 s).
 
-Once hb_opamp has its layout key in `signoff/hydrobridge.toml`, every channel bench simulates the extracted op-amp. Magic extracts each finger and each part of a split device as a transistor of its own (440 in hb_opamp against 34 devices), and a chopped transient of the channel on that netlist takes about thirteen times the CPU time that it takes with the fingers merged (chop_zero at tt: 337 s against 25 s, and 16 s on the schematic). The channel therefore simulates the project's own netlist of the core, Magic's capacitance-only extraction with the parallel fingers of each device merged by `tools/merge_fingers.py`, which `make netlist` writes. The sign-off checks that it matches the schematic and holds Magic's wiring capacitance. On chop_zero at tt the merged netlist gave 19.34 uV and 6.13 mV where Magic's gave 19.36 uV and 6.31 mV. The op-amp's own configuration, `signoff/hb_opamp.toml`, extracts the core with wire resistance in CI. That netlist has 51,469 resistors after the sign-off's reduction, on which one noise run of the channel takes about ten minutes, so `make signoff-rc` runs the channel's locked rows on it outside CI (`signoff run rc/hydrobridge_rc.toml`: the same benches and locked limits, with the core's `parasitics = "rc"`). That run has not been completed. The benches that finished on the final core meet their rows:
+Once hb_opamp has its layout key in `signoff/hydrobridge.toml`, every channel bench simulates the extracted op-amp. Magic extracts each finger and each part of a split device as a transistor of its own (440 in hb_opamp against 34 devices), and a chopped transient of the channel on that netlist takes about thirteen times the CPU time that it takes with the fingers merged (chop_zero at tt: 337 s against 25 s, and 16 s on the schematic). The channel therefore simulates the project's own netlist of the core, Magic's capacitance-only extraction with the parallel fingers of each device merged by `tools/merge_fingers.py`, which `make netlist` writes. The sign-off checks that it matches the schematic and holds Magic's wiring capacitance. On chop_zero at tt the merged netlist gave 19.34 uV and 6.13 mV where Magic's gave 19.36 uV and 6.31 mV. The op-amp's own configuration, `signoff/hb_opamp.toml`, extracts the core with wire resistance in CI. On that netlist, 14,715 resistors after the sign-off's reduction, one noise run of the channel takes two to four minutes and one dcgain run about ten, so `make signoff-rc` judges the channel's locked rows on it outside CI (`signoff run rc/hydrobridge_rc.toml`: the same benches and locked limits, with the core's `parasitics = "rc"`). That run has not been completed on the final core. Its benches were run as `signoff sim rc/hydrobridge_rc.toml loop ac noise dcgain` and `signoff sim rc/hydrobridge_rc.toml mismatch power startup` (logs in build/records/signoff_rc.log and signoff_rc_b.log) and stopped unfinished. Every run that finished meets its row:
 
-| Row | Limit | Worst on the resistance extraction | Run |
-|---|---|---|---|
-| noise_x64 | 20 max nV/rtHz | 15.59 nV/rtHz | `make signoff-rc`, spec/noise (5 corners) |
-| pm_oa1 | 55 min deg | 63.50 deg | `make signoff-rc`, spec/loop (5 corners, both ranges) |
-| pm_oa2 | 55 min deg | 84.33 deg | `make signoff-rc`, spec/loop |
-| pm_buf | 55 min deg | 85.63 deg | `make signoff-rc`, spec/loop |
-| bw_x8 | 500 min kHz | 692.8 kHz | `make signoff-rc`, spec/ac (5 corners, both ranges) |
-| bw_x64 | 80 min kHz | 85.77 kHz | `make signoff-rc`, spec/ac |
+| Row | Limit | Worst on the resistance extraction | Where | Runs finished |
+|---|---|---|---|---|
+| noise_x64 | 20 max nV/rtHz | 15.51 nV/rtHz | ss_hot g64=1 | 5 of 5 |
+| pm_oa1 | 55 min deg | 64.27 deg | ss_hot_passives_low g64=1 | 10 of 10 |
+| pm_oa2 | 55 min deg | 84.29 deg | ss_hot_passives_low g64=0 | 10 of 10 |
+| pm_buf | 55 min deg | 85.63 deg | ss_hot_passives_low g64=0 | 10 of 10 |
+| bw_x8 | 500 min kHz | 691.7 kHz | ss_cold g64=0 | 5 of 5 |
+| bw_x64 | 80 min kHz | 86.55 kHz | ss_cold g64=1 | 5 of 5 |
+| gain_error | 3 max % | 0.08455 % | tt g64=1 | 5 of 10 |
+| offset | 5 max mV | 1.494 mV | tt g64=1 sample 9 | 53 of 60 |
+| cmrr_x64 | 66 min dB | 83.28 dB | tt g64=1 sample 15 | 23 of 30 |
+| power | 2.2 max mW | not run | | 0 of 1 |
+| startup | 20 max us | not run | | 0 of 5 |
 
-These runs had the ladder's centre units in a wider sub-unit of the same resistance (`doc/notes/chopped-mode.md`), which does not enter these rows. dcgain, mismatch, power, tran, startup and model did not finish on the final core. On the drawing before the input cascodes they gave 0.160% of gain error, 1.586 mV of offset, 78.53 dB of CMRR at x64 and 2.047 mW, all met, and tran, startup and model did not finish there either. hb_opamp had no estimated wire loads of its own, so the decks keep only those of the wires between blocks, the phase lines' among them.
+power, startup, tran (the function rows) and model were not started on the resistance extraction, and the runs not finished above were stopped. The capacitance-only figures of the results table above cover every row. hb_opamp had no estimated wire loads of its own, so the decks keep only those of the wires between blocks, the phase lines' among them.
 
 Every bench checks the bias currents, ref and the start-up branch after its analysis, and an Error line voids the run when one is wrong (`benches/lib/state.inc`). The bias window follows hb_bias's design current, n Ut ln 8 / R with n 1.33 and two core units to each output, at the run's temperature and resistor corner, which a replica of the bias resistor gives (`benches/lib/bias_design.inc`). Each output must lie within 30% of it. Over the five sign-off corners and the three crossings the outputs lie 2% below to 7.4% above it, while a dead or a runaway reference falls far outside.
 

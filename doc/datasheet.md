@@ -81,23 +81,23 @@ The chopped mode's rows are the project's own. The noise rows are estimates from
 
 | Row | Parameter | Limit | Typical | Worst | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| chop_gain | chopped gain error, untrimmed, from period averages at plus and minus full scale, both ranges | at most 3 % | 0.1516 % | 0.2836 % | ss_hot g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_dc/ss_hot_g64_1 (worst), spec/chop_dc/tt_g64_1 (typical) |
-| chop_power | supply power at zero input with the clock running at 2 MHz and chop high | at most 2.2 mW | 2.072 mW | 2.072 mW | tt g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_dc/tt_g64_0 |
-| chop_offset | residual input offset magnitude in the chopped mode, averaged over ten chop periods, x64 | at most 50 uV | 69.8 uV | 69.8 uV | tt g64=1 sample 14 | open | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_14 |
-| chop_ripple | chopping ripple at vout, peak to peak over the last chop period, x64 | at most 100 mV | 32.33 mV | 32.33 mV | tt g64=1 sample 29 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_29 |
+| chop_gain | chopped gain error, untrimmed, from period averages at plus and minus full scale, both ranges | at most 3 % | 0.154 % | 0.2859 % | ss_hot g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_dc/ss_hot_g64_1 (worst), spec/chop_dc/tt_g64_1 (typical) |
+| chop_power | supply power at zero input with the clock running at 2 MHz and chop high | at most 2.2 mW | 2.073 mW | 2.073 mW | tt g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_dc/tt_g64_0 |
+| chop_offset | residual input offset magnitude in the chopped mode, averaged over ten chop periods, x64 | at most 50 uV | 32.94 uV | 32.94 uV | tt g64=1 sample 8 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_8 |
+| chop_ripple | chopping ripple at vout, peak to peak over the last chop period, x64 | at most 100 mV | 42.79 mV | 42.79 mV | tt g64=1 sample 15 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_15 |
 | chop_noise_1hz | estimated input noise at 1 Hz in the chopped mode, x64, from .noise with the choppers held and the folding sum | at most 15 nV/rtHz | 17.48 nV/rtHz | 19.34 nV/rtHz | ss_hot_passives_low g64=1 | open | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_noise/ss_hot_passives_low_g64_1 (worst), spec/chop_noise/tt_g64_1 (typical) |
 | chop_modes_settle | settling of the period-averaged output to 1% of full scale after chop rises while running, both ranges | at most 20 us | 0 us | 0 us | tt g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_0 |
-| chop_modes_held | gain error with the clock stopped, worst of the two held phases, both ranges | at most 3 % | 0.1275 % | 0.1275 % | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_1 |
-| chop_idle_clock | input-referred output shift of the continuous mode between a running and a still clock, both ranges | at most 10 uV | 0.08438 uV | 0.08438 uV | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_1 |
-| chop_pm_ph2_oa1 | phase margin of the first op-amp loop with the choppers held in phase 2, both ranges | at least 55 deg | 79.51 deg | 65.58 deg | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_1 (worst), spec/loop_ph2/tt_g64_1 (typical) |
-| chop_pm_ph2_oa2 | phase margin of the second op-amp loop with the choppers held in phase 2, both ranges | at least 55 deg | 87.23 deg | 84.01 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_0 (worst), spec/loop_ph2/tt_g64_0 (typical) |
+| chop_modes_held | gain error with the clock stopped, worst of the two held phases, both ranges | at most 3 % | 0.1271 % | 0.1271 % | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_1 |
+| chop_idle_clock | input-referred output shift of the continuous mode between a running and a still clock, both ranges | at most 10 uV | 0.05469 uV | 0.05469 uV | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_1 |
+| chop_pm_ph2_oa1 | phase margin of the first op-amp loop with the choppers held in phase 2, both ranges | at least 55 deg | 79.12 deg | 65.12 deg | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_1 (worst), spec/loop_ph2/tt_g64_1 (typical) |
+| chop_pm_ph2_oa2 | phase margin of the second op-amp loop with the choppers held in phase 2, both ranges | at least 55 deg | 87.1 deg | 83.85 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_0 (worst), spec/loop_ph2/tt_g64_0 (typical) |
 | chop_pm_ph2_buf | phase margin of the reference buffer loop with the choppers held in phase 2, both ranges | at least 55 deg | 86.81 deg | 85.63 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_0 (worst), spec/loop_ph2/tt_g64_0 (typical) |
-| chop_startup | reference settled from a 10 us supply ramp with chop high and the clock running from the ramp's start | at most 20 us | 8.584 us | 8.584 us | tt chop=1 clk_start=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/startup/tt_chop_1_clk_start_0 |
+| chop_startup | reference settled from a 10 us supply ramp with chop high and the clock running from the ramp's start | at most 20 us | 8.576 us | 8.576 us | tt chop=1 clk_start=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/startup/tt_chop_1_clk_start_0 |
 | chop_overlap | least make-before-break overlap of the phase lines over every phase change, so that no switch pair leaves a gap | at least 0.5 ns | 1.038 ns | 0.7496 ns | ff_cold | met | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ff_cold (worst), spec/clkgen/tt (typical) |
 | chop_overlap_max | longest overlap, during which the fold switches tie the two cascode sources together | at most 2.5 ns | 1.056 ns | 1.538 ns | ss_cold | met | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ss_cold (worst), spec/clkgen/tt (typical) |
 | chop_duty_high | length of phase 1 over the chop period, with clk at 40% duty | at most 50.5 % | 50.1 % | 50.15 % | ss_hot | met | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ss_hot (worst), spec/clkgen/tt (typical) |
 | chop_duty_low | length of phase 1 over the chop period, with clk at 40% duty | at least 49.5 % | 50.1 % | 50.07 % | ff_cold | met | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ff_cold (worst), spec/clkgen/tt (typical) |
-| chop_offset_goal (stretch) | residual input offset magnitude in the chopped mode, x64 | at most 10 uV | 69.8 uV | 69.8 uV | tt g64=1 sample 14 | missed | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_14 |
+| chop_offset_goal (stretch) | residual input offset magnitude in the chopped mode, x64 | at most 10 uV | 32.94 uV | 32.94 uV | tt g64=1 sample 8 | missed | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_8 |
 | chop_noise_10k (stretch) | estimated input noise at 10 kHz in the chopped mode, x64, typical | at most 12 nV/rtHz | 11.13 nV/rtHz | 11.13 nV/rtHz | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_noise/tt_g64_1 |
 
 ## Range change
@@ -131,19 +131,19 @@ The worst figure of a row is taken over every corner that the row names and both
 | Row | Parameter | Limit | Typical | Worst | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | noise_x64 | input-referred noise at 10 kHz, x64 | at most 20 nV/rtHz | 14.03 nV/rtHz | 15.4 nV/rtHz | ss_hot g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/noise/ss_hot_g64_1 (worst), spec/noise/tt_g64_1 (typical) |
-| pm_oa1 | phase margin, first op-amp loop, both ranges | at least 55 deg | 79.51 deg | 65.58 deg | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_1 (worst), spec/loop/tt_g64_1 (typical) |
-| pm_oa2 | phase margin, second op-amp loop, both ranges | at least 55 deg | 87.23 deg | 84.01 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_0 (worst), spec/loop/tt_g64_0 (typical) |
+| pm_oa1 | phase margin, first op-amp loop, both ranges | at least 55 deg | 79.11 deg | 65.12 deg | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_1 (worst), spec/loop/tt_g64_1 (typical) |
+| pm_oa2 | phase margin, second op-amp loop, both ranges | at least 55 deg | 87.1 deg | 83.85 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_0 (worst), spec/loop/tt_g64_0 (typical) |
 | pm_buf | phase margin, reference buffer loop, both ranges | at least 55 deg | 86.81 deg | 85.63 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_0 (worst), spec/loop/tt_g64_0 (typical) |
-| bw_x8 | -3 dB bandwidth, x8 | at least 500 kHz | 884.1 kHz | 700.4 kHz | ss_cold g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/ac/ss_cold_g64_0 (worst), spec/ac/tt_g64_0 (typical) |
+| bw_x8 | -3 dB bandwidth, x8 | at least 500 kHz | 886.9 kHz | 702.5 kHz | ss_cold g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/ac/ss_cold_g64_0 (worst), spec/ac/tt_g64_0 (typical) |
 | bw_x64 | -3 dB bandwidth, x64 | at least 80 kHz | 107.2 kHz | 87.61 kHz | ss_cold g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/ac/ss_cold_g64_1 (worst), spec/ac/tt_g64_1 (typical) |
 | gain_error | DC gain error, untrimmed, both ranges | at most 3 % | 0.0784 % | 0.1503 % | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/dcgain/ss_hot_passives_low_g64_1 (worst), spec/dcgain/tt_g64_1 (typical) |
-| offset | worst input offset magnitude of the mismatch run, untrimmed, both ranges | at most 5 mV | 1.293 mV | 1.293 mV | tt g64=0 sample 29 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_0_sample_29 |
-| cmrr_x64 | CMRR at DC, x64, worst sample with resistor mismatch | at least 66 dB | 76.53 dB | 76.53 dB | tt g64=1 sample 14 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_1_sample_14 |
+| offset | worst input offset magnitude of the mismatch run, untrimmed, both ranges | at most 5 mV | 1.829 mV | 1.829 mV | tt g64=0 sample 15 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_0_sample_15 |
+| cmrr_x64 | CMRR at DC, x64, worst sample with resistor mismatch | at least 66 dB | 83.14 dB | 83.14 dB | tt g64=1 sample 2 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_1_sample_2 |
 | power | supply power at typical, from a transient | at most 2.2 mW | 2.065 mW | 2.065 mW | tt | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/power/tt |
-| function_tt | 1 kHz bridge signal through the whole channel, gain error at typical, both ranges | at most 3 % | 0.07777 % | 0.07777 % | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/tt_g64_1 |
-| function | 1 kHz bridge signal through the whole channel, gain error at every corner, both ranges | at most 3 % | 0.07777 % | 0.1493 % | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/ss_hot_passives_low_g64_1 (worst), spec/tran/tt_g64_1 (typical) |
+| function_tt | 1 kHz bridge signal through the whole channel, gain error at typical, both ranges | at most 3 % | 0.08234 % | 0.08234 % | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/tt_g64_1 |
+| function | 1 kHz bridge signal through the whole channel, gain error at every corner, both ranges | at most 3 % | 0.08234 % | 0.1494 % | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/ss_hot_passives_low_g64_1 (worst), spec/tran/tt_g64_1 (typical) |
 | startup | reference settled, counted from the start of a 10 us supply ramp | at most 20 us | 8.575 us | 10.19 us | ss_cold | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/startup/ss_cold (worst), spec/startup/tt (typical) |
-| model_bw_x64 | x64 bandwidth of the model against the transistors | at most 10 % | 0.2273 % | 0.3357 % | ss_cold | met | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_cold (worst), spec/model/tt (typical) |
+| model_bw_x64 | x64 bandwidth of the model against the transistors | at most 10 % | 0.2102 % | 0.321 % | ss_cold | met | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_cold (worst), spec/model/tt (typical) |
 | noise_x64_typ (stretch) | input-referred noise at 10 kHz, x64, typical | at most 12 nV/rtHz | 14.03 nV/rtHz | 14.03 nV/rtHz | tt g64=1 | missed | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/noise/tt_g64_1 |
 | thd_x8 (stretch) | THD of a 1 Vpp, 1 kHz output at x8, on the model | at most -60 dBc | -114 dBc | -100.4 dBc | ss_hot_passives_low | met | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_hot_passives_low (worst), spec/model/tt (typical) |
 
@@ -151,7 +151,7 @@ The op-amp core is also judged alone, as a unity-gain follower driving 3 pF at t
 
 | Row | Parameter | Limit | Typical | Worst | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| pm_unity | phase margin of the op-amp alone as a unity-gain follower driving 3 pF, at the bridge's 0.5 V common mode | at least 55 deg | 73.3 deg | 61.31 deg | ss_hot_passives_low | met | extracted hb_opamp | `signoff run signoff/hb_opamp.toml`, spec/unity/ss_hot_passives_low (worst), spec/unity/tt (typical) |
+| pm_unity | phase margin of the op-amp alone as a unity-gain follower driving 3 pF, at the bridge's 0.5 V common mode | at least 55 deg | 73.53 deg | 61.49 deg | ss_hot_passives_low | met | extracted hb_opamp with wire resistance | `signoff run signoff/hb_opamp.toml`, spec/unity/ss_hot_passives_low (worst), spec/unity/tt (typical) |
 
 ## Model against transistors
 
@@ -159,11 +159,11 @@ The behavioural model is the channel in real-number SystemVerilog, with every pa
 
 | Figure | Quantity | Source | tt | ss_cold | ss_hot | ff_cold | ss_hot_passives_low |
 |---|---|---|---|---|---|---|---|
-| bw64_khz | x64 bandwidth | model | 107.2 kHz | 87.49 kHz | 90.12 kHz | 134.9 kHz | 141.2 kHz |
+| bw64_khz | x64 bandwidth | model | 107.2 kHz | 87.51 kHz | 90.14 kHz | 135 kHz | 141.2 kHz |
 | bw64_spice_khz | x64 bandwidth | transistors, extracted hb_opamp | 107.4 kHz | 87.79 kHz | 90.32 kHz | 135.2 kHz | 141.3 kHz |
-| bw64_err_pct | x64 bandwidth error of the model | model | 0.2273 % | 0.3357 % | 0.2191 % | 0.1917 % | 0.04591 % |
-| bw8_khz | x8 bandwidth | model | 867.9 kHz | 683.7 kHz | 716.6 kHz | 1120 kHz | 1225 kHz |
-| bw8_spice_khz | x8 bandwidth | transistors, extracted hb_opamp | 886 kHz | 701.9 kHz | 736.9 kHz | 1131 kHz | 1238 kHz |
+| bw64_err_pct | x64 bandwidth error of the model | model | 0.2102 % | 0.321 % | 0.2026 % | 0.1722 % | 0.01974 % |
+| bw8_khz | x8 bandwidth | model | 871.2 kHz | 686 kHz | 719.4 kHz | 1125 kHz | 1232 kHz |
+| bw8_spice_khz | x8 bandwidth | transistors, extracted hb_opamp | 888.9 kHz | 704 kHz | 739.5 kHz | 1134 kHz | 1244 kHz |
 | noise_10k_nv | input-referred noise at 10 kHz | model | 13.71 nV/rtHz | 12.61 nV/rtHz | 15.2 nV/rtHz | 11.86 nV/rtHz | 14.27 nV/rtHz |
 | noise_spice_10k_nv | input-referred noise at 10 kHz | transistors, extracted hb_opamp | 14.03 nV/rtHz | 12.92 nV/rtHz | 15.4 nV/rtHz | 12.28 nV/rtHz | 14.59 nV/rtHz |
 | thd_x8_dbc | THD, 1 Vpp at 1 kHz, x8 | model | -114 dBc | -109.1 dBc | -102.8 dBc | -112.3 dBc | -100.4 dBc |
@@ -197,10 +197,9 @@ These items stand open in the project's pending list.
 
 | Item | Reason |
 |---|---|
-| hydrobridge:spec:chop_noise_1hz | unmet after 2 of 3 attempts: the estimate from .noise gives 16.3 to 19.3 nV/rtHz at 1 Hz, x64, on the extracted op-amp (sign-off run), against 15; the four folding cascodes alone give 12.5 nV/rtHz at tt, because gm1/g_fold is near 100 where the plan assumed 150 to 300; cascodes of 800 um2 reached 14.7 at tt and 16.5 at ss_hot on the schematic but left 58.9 deg of unity margin at ss_hot_passives_low, so they were not kept (doc/notes/chopped-mode.md) |
-| hydrobridge:spec:chop_offset | unmet after 2 of 3 attempts: the worst of 30 samples at tt, x64, on the extracted op-amp was 71.4 uV with input switches of w 48 and 69.8 uV with the kept w 24 (53.4 uV on the schematic), against 50; at x8, by make chop-zero-x8, the worst of 30 is 230.3 uV (26 outside); the input switches pump charge through the taps, which also puts +102 uV of nominal offset on the x8 range (doc/notes/chopped-mode.md) |
-| chop_offset_goal | stretch row, unmet: the worst of 30 samples lies far above 10 uV for the reason of chop_offset |
+| hydrobridge:spec:chop_noise_1hz | unmet after 3 of 3 attempts: the kept design gives 16.36 to 19.34 nV/rtHz at 1 Hz, x64, on the extracted op-amp (sign-off run), against 15, because the folding cascodes outside the choppers reach the input divided only by gm1/g_fold of about 100; attempt 3, pfet input cascodes inside the choppers (gm1/g_fold 273), met the row on the drawn core (14.99 at ss_hot_passives_low) but pinned the pair's drain, which tripled its output conductance and took cmrr_x64 to 63.2 dB against 66, so it was not kept; a cascode gate that follows the common source is the next step (doc/notes/chopped-mode.md) |
+| chop_offset_goal | stretch row, unmet: the worst of 30 samples at tt, x64, is 32.9 uV on the extracted op-amp, against 10; the samples lie at -12.8 uV mean and 11.7 uV one sigma, set mostly by the ladder units beside v1 and the cascode sources outside the choppers, which chopping does not reach (doc/notes/chopped-mode.md) |
 | noise_x64_typ | stretch row, unmet after 1 of 3 attempts: 13.98 nV/rtHz at tt, x64, on the extracted op-amp, against 12; the chopped op-amp's larger cascode and load currents added 0.8 nV/rtHz to the 13.19 of the continuous design; the attempt with twice the pair area reached 10.76 on the schematic but cost the op-amp's margin at ss_hot_passives_low (doc/notes/opamp-noise-attempt-1.md), so it was not kept |
 | miller-plate-coupling | tool: the kit's Magic tech file puts capm on plane cap1, ordered after metal5, so the sign-off's extraction counts metal4 over metal3 across hb_opamp's MIM array (897 fF from zero to out) although the capm plates shield it, and the extracted margins read 1.1 to 2.2 deg high; tools/miller_plates.py stands in at every corner and gives pm_unity 59.18 deg at ss_hot_passives_low with that coupling taken out, against 55 |
-| channel-rc | the channel's configuration simulates the core's capacitance-only extraction in CI; its run on the resistance extraction (make signoff-rc) takes several CPU-hours and has not been completed; bw_x64 at ss_cold (86.54 kHz) and pm_oa1 at ss_hot_passives_low, x64 (64.68 deg) were run on it and meet their rows (doc/notes/opamp-layout.md) |
-| range-change-rc | the slow tail after a range change was seen on the first drawn core's extraction; on the redrawn core's merged capacitance-only extraction at ss_cold there is none (x64 to x8 settles to 0.1% in 1.25 us, x8 to x64 in 11.65 us, make range-change), and the same records on the resistance extraction did not finish within signoff's 30-minute limit a run, so the node of the old tail was not found |
+| channel-rc | the channel runs on the core's capacitance-only extraction in CI; make signoff-rc (rc/hydrobridge_rc.toml) judges the locked rows on the extraction with wire resistance and takes CPU-hours, and it has not been completed on the final core: noise_x64 (15.51 nV/rtHz), pm_oa1, pm_oa2, pm_buf (64.27, 84.29, 85.63 deg), bw_x8 and bw_x64 (691.7, 86.55 kHz) ran at every corner and meet their rows, gain_error (5 of 10 runs, 0.085%), offset (53 of 60, 1.494 mV) and cmrr_x64 (23 of 30, 83.28 dB) meet them where they ran, and power, function, startup and model_bw_x64 were not run on it (README, Verification) |
+| range-change-rc | the reported slow tail after a change from x64 to x8 was not reproduced on any netlist here: the first drawn core's extraction settles to 0.1% in 1.17 us and the final core's merged extraction in 1.25 us at ss_cold, and the only slow difference found is trapezoidal ringing on g64p that gear integration removes; the records on the resistance extraction (make range-change-rc) take hours of one core and have not finished (doc/notes/range-change.md) |
