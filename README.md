@@ -4,7 +4,7 @@ hydrobridge-amp is a low-noise instrumentation amplifier IP on SKY130 for the Wh
 
 vout = ref + G (vinp - vinn)
 
-The channel is a two-op-amp instrumentation amplifier. One string of 128 res_high_po units of 500 ohm sets the gain (the two beside the centre tap have 4.3 times the area of the others, for the chopped offset), and its range switches are nfet pass gates in series with the op-amps' inverting inputs at sense taps, so they carry no ladder current and their resistance never enters the gain (a Kelvin-sensed ladder).
+The channel is a two-op-amp instrumentation amplifier. One string of 128 res_high_po units of 500 ohm sets the gain (the two beside the centre tap are four by four sub-units instead of two by two, four times the area, for the chopped offset), and its range switches are nfet pass gates in series with the op-amps' inverting inputs at sense taps, so they carry no ladder current and their resistance never enters the gain (a Kelvin-sensed ladder).
 
 ```
                    +----------+  v1    +------------------------+
@@ -41,7 +41,7 @@ The channel is a two-op-amp instrumentation amplifier. One string of 128 res_hig
 | hb_bias | beta multiplier in weak inversion with a start-up branch, wide-swing cascode outputs sinking about 11.5 uA each at tt (8.5 uA at ss_cold to 15.8 uA at ss_hot_passives_low, PTAT over the res_high_po resistance) |
 | hb_opamp | folded-cascode first stage on a pfet_01v8_lvt pair of 1560 um2 a side (n-well on its common source, cascoded tail) with folding cascodes of 400 um2 at 50 uA, nfet second stage, Miller compensation of 11 MIM units with a 2.1 kohm res_high_po nulling resistor, three choppers of four switches (input, fold and mirror) and a dummy switch on the complementary phase for each input switch; drawn |
 | hb_clkgen | divide-by-two of clk on its rising edges, held in phase 1 while chop is low, make-before-break phase drivers with an overlap of about 1 ns, hand-written transistors |
-| hb_ladder | 128 units of two by two res_high_po sub-units (the two beside v1 at 4.3 times the area), four nfet range switches, two inverters for the gate phases, x8 lead capacitor |
+| hb_ladder | 128 units of two by two res_high_po sub-units (the two beside v1 four by four), four nfet range switches, two inverters for the gate phases, x8 lead capacitor |
 | hb_refbuf | res_high_po divider and single-stage buffer, decoupling cap_mim_m3_1 on ref, inverting input on the port fb |
 | hb_top | the channel above, with estimated wire loads on the long nets between blocks |
 

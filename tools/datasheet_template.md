@@ -4,7 +4,7 @@ hydrobridge-amp is a low-noise instrumentation amplifier on SKY130 for the Wheat
 
 vout = ref + G (vinp - vinn)
 
-The channel is a two-op-amp instrumentation amplifier. One string of 128 res_high_po units of 500 ohm sets the gain, the two beside the centre tap at 4.3 times the area of the others. The range switches are nfet pass gates in series with the op-amps' inverting inputs at sense taps of the string, so they carry no string current and their on-resistance does not enter the gain.
+The channel is a two-op-amp instrumentation amplifier. One string of 128 res_high_po units of 500 ohm sets the gain, the two beside the centre tap at four times the area of the others. The range switches are nfet pass gates in series with the op-amps' inverting inputs at sense taps of the string, so they carry no string current and their on-resistance does not enter the gain.
 
 With the static pin chop high, both op-amps chop their first stage at half the frequency of the chip's clock clk, which removes their offset and flicker noise from the band of a bridge sensor. With chop low the channel is a continuous amplifier and clk may run or stop.
 
