@@ -553,7 +553,7 @@ riser vss $ring_x [list [expr {$py0 - 1.8}]]
 
 # input chopper below the pair, mirrored about the pair's axis so that inp and inn see the same
 # wiring: xsi1 and xsi3 on inp to the left, xsi4 and xsi2 on inn to the right, each switch with
-# the gate-node dummy that takes back its charge right over it; the group is centred on the
+# its gate-node dummy right over it on the same gate node; the group is centred on the
 # quarter micron nearest the axis, where the 0.5 um riser grid is symmetric, so that its risers
 # mirror too
 set x [expr {round($pair_axis * 4.0) / 4.0 - 2.0 * ([part_width xsi1 1] + 4.0)}]
