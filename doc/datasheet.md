@@ -199,7 +199,7 @@ These items stand open in the project's pending list.
 |---|---|
 | hydrobridge:spec:chop_noise_1hz | unmet after 3 of 3 attempts: the kept design gives 16.36 to 19.34 nV/rtHz at 1 Hz, x64, on the extracted op-amp (sign-off run), against 15, because the folding cascodes outside the choppers reach the input divided only by gm1/g_fold of about 100; attempt 3, pfet input cascodes inside the choppers (gm1/g_fold 273), met the row on the drawn core (14.99 at ss_hot_passives_low) but pinned the pair's drain, which tripled its output conductance and took cmrr_x64 to 63.2 dB against 66, so it was not kept; a cascode gate that follows the common source is the next step (doc/notes/chopped-mode.md) |
 | chop_offset_goal | stretch row, unmet: the worst of 30 samples at tt, x64, is 32.9 uV on the extracted op-amp, against 10; the samples lie at -12.8 uV mean and 11.7 uV one sigma, set mostly by the ladder units beside v1 and the cascode sources outside the choppers, which chopping does not reach (doc/notes/chopped-mode.md) |
-| noise_x64_typ | stretch row, unmet after 1 of 3 attempts: 13.98 nV/rtHz at tt, x64, on the extracted op-amp, against 12; the chopped op-amp's larger cascode and load currents added 0.8 nV/rtHz to the 13.19 of the continuous design; the attempt with twice the pair area reached 10.76 on the schematic but cost the op-amp's margin at ss_hot_passives_low (doc/notes/opamp-noise-attempt-1.md), so it was not kept |
+| noise_x64_typ | stretch row, unmet after 1 of 3 attempts: 14.03 nV/rtHz at tt, x64, on the extracted op-amp (sign-off run), against 12; the chopped op-amp's larger cascode and load currents added 0.84 nV/rtHz to the 13.19 of the continuous design; the attempt with twice the pair area reached 10.76 on the schematic but cost the op-amp's margin at ss_hot_passives_low (doc/notes/opamp-noise-attempt-1.md), so it was not kept |
 | miller-plate-coupling | tool: the kit's Magic tech file puts capm on plane cap1, ordered after metal5, so the sign-off's extraction counts metal4 over metal3 across hb_opamp's MIM array (897 fF from zero to out) although the capm plates shield it, and the extracted margins read 1.1 to 2.2 deg high; tools/miller_plates.py stands in at every corner and gives pm_unity 59.18 deg at ss_hot_passives_low with that coupling taken out, against 55 |
 | channel-rc | the channel runs on the core's capacitance-only extraction in CI; make signoff-rc (rc/hydrobridge_rc.toml) judges the locked rows on the extraction with wire resistance and takes CPU-hours, and it has not been completed on the final core: noise_x64 (15.51 nV/rtHz), pm_oa1, pm_oa2, pm_buf (64.27, 84.29, 85.63 deg), bw_x8 and bw_x64 (691.7, 86.55 kHz) ran at every corner and meet their rows, gain_error (5 of 10 runs, 0.085%), offset (53 of 60, 1.494 mV) and cmrr_x64 (23 of 30, 83.28 dB) meet them where they ran, and power, function, startup and model_bw_x64 were not run on it (README, Verification) |
 | range-change-rc | the reported slow tail after a change from x64 to x8 was not reproduced on any netlist here: the first drawn core's extraction settles to 0.1% in 1.17 us and the final core's merged extraction in 1.25 us at ss_cold, and the only slow difference found is trapezoidal ringing on g64p that gear integration removes; the records on the resistance extraction (make range-change-rc) take hours of one core and have not finished (doc/notes/range-change.md) |
