@@ -36,12 +36,14 @@ op
 .control
 echo "out_v = $&v(out)"
 
+* from 0.1 hz, since the follower's open-loop pole lies near 15 hz at ss, -40 c, and the probe
+* check wants the loop's phase near 0 at the first point
 alter @vprobe[acmag] = 1
-ac dec 20 10 1g
+ac dec 20 0.1 1g
 wrdata loop_unity_v.txt v(inn) v(out)
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 20 10 1g
+ac dec 20 0.1 1g
 wrdata loop_unity_i.txt i(vprobe)
 .endc
 .end

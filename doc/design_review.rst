@@ -486,6 +486,11 @@ the schematic. The sign-off run that followed found one more fault, N4.
        stays unmet after its three attempts. A cascode gate that follows the common source is the
        next step.
      - ``mismatch``, 30 samples at tt, x64 (row cmrr_x64).
+   * - N5
+     - cmrr_x64 fell to 54.3 dB at ff, 1.98 V, 85 C: the first stage ran short of drain-source room.
+     - fails a row
+     - Pair's well on tail, sinks twice as wide, mirror cascodes at l 2.
+     - ``signoff/fast_hot.toml`` (row cmrr_x64_fast_hot).
 
 Checked and found sound in this review: the margins with the input cascodes' pd poles (pm_oa1 at
 x64 67.2 deg at ss_hot_passives_low, the same in phase 2), the input cascodes' bias at start-up,

@@ -4,25 +4,25 @@ set devices {
     {xdiode  pfet_01v8_lvt 120   2    3  {ibias ibias vdd vdd}}
     {xnsrc   pfet_01v8_lvt 120   2    3  {vcn ibias vdd vdd}}
     {xrcn    res_high_po   0.69  44   1  {vcn vbn}}
-    {xnref   nfet_01v8     24    8    1  {vbn vbn sref vss}}
+    {xnref   nfet_01v8     48    8    2  {vbn vbn sref vss}}
     {xrsref  res_high_po   0.69  45   1  {sref vss}}
     {xprep   pfet_01v8_lvt 30    2    1  {prep prep vdd vdd}}
     {xrpc    res_high_po   0.69  152  1  {prep vpc}}
-    {xpcsink nfet_01v8     6     8    1  {vpc vbn spc vss}}
+    {xpcsink nfet_01v8     12    8    1  {vpc vbn spc vss}}
     {xrspc   res_high_po   0.69  180  1  {spc vss}}
     {xrlrep  res_high_po   0.69  75.6 1  {vdd lrs}}
     {xlrep   pfet_01v8_lvt 3.33  1    1  {lrep lrep lrs vdd}}
     {xrcp    res_high_po   0.69  200  1  {lrep vcp}}
-    {xcpsink nfet_01v8     6     8    1  {vcp vbn scp vss}}
+    {xcpsink nfet_01v8     12    8    1  {vcp vbn scp vss}}
     {xrscp   res_high_po   0.69  180  1  {scp vss}}
     {xtail   pfet_01v8_lvt 1680  2    42 {tail ibias vdd vdd}}
     {xcasc   pfet_01v8_lvt 1680  2    42 {common vpc tail vdd}}
-    {xin1a   pfet_01v8_lvt 312   2.5  4  {fold1 gp1 common common}}
-    {xin1b   pfet_01v8_lvt 312   2.5  4  {fold1 gp1 common common}}
-    {xin2a   pfet_01v8_lvt 312   2.5  4  {fold2 gp2 common common}}
-    {xin2b   pfet_01v8_lvt 312   2.5  4  {fold2 gp2 common common}}
-    {xsink1  nfet_01v8     260   8    10 {fold1 vbn ns1 vss}}
-    {xsink2  nfet_01v8     260   8    10 {fold2 vbn ns2 vss}}
+    {xin1a   pfet_01v8_lvt 312   2.5  4  {fold1 gp1 common tail}}
+    {xin1b   pfet_01v8_lvt 312   2.5  4  {fold1 gp1 common tail}}
+    {xin2a   pfet_01v8_lvt 312   2.5  4  {fold2 gp2 common tail}}
+    {xin2b   pfet_01v8_lvt 312   2.5  4  {fold2 gp2 common tail}}
+    {xsink1  nfet_01v8     520   8    20 {fold1 vbn ns1 vss}}
+    {xsink2  nfet_01v8     520   8    20 {fold2 vbn ns2 vss}}
     {xrs1    res_high_po   5.73  34   1  {ns1 vss}}
     {xrs2    res_high_po   5.73  34   1  {ns2 vss}}
     {xdi1    nfet_01v8     18    0.15 2  {gp1 ph1b gp1 vss}}
@@ -47,8 +47,8 @@ set devices {
     {xsm4    pfet_01v8     30    0.15 2  {md2 ph2b lc1 vdd}}
     {xld1    pfet_01v8_lvt 92    1    4  {md1 mirror ls1 vdd}}
     {xld2    pfet_01v8_lvt 92    1    4  {md2 mirror ls2 vdd}}
-    {xcp1    pfet_01v8_lvt 480   1    12 {mirror vcp lc1 vdd}}
-    {xcp2    pfet_01v8_lvt 480   1    12 {first vcp lc2 vdd}}
+    {xcp1    pfet_01v8_lvt 480   2    12 {mirror vcp lc1 vdd}}
+    {xcp2    pfet_01v8_lvt 480   2    12 {first vcp lc2 vdd}}
     {xdrive  nfet_01v8     20    1    2  {out first vss vss}}
     {xload   pfet_01v8_lvt 1200  2    30 {out ibias vdd vdd}}
     {xrzero  res_high_po   1.41  8    1  {first zero}}
@@ -77,9 +77,10 @@ foreach row $devices {
     set dev($name) [list $device $w $l $nf $nets]
 }
 
-# pair dummies, one finger of the pair's as drawn, every terminal on the common source
+# pair dummies, one finger of the pair's as drawn, drain, gate and source on the common source
+# and the body on the pair's well
 lassign $dev(xin1a) device w l nf nets
-set dummy [list $device [expr {$w / $nf / ceil($w / $nf / 27.0)}] $l 1 {common common common common}]
+set dummy [list $device [expr {$w / $nf / ceil($w / $nf / 27.0)}] $l 1 {common common common tail}]
 
 # geometry helpers, all in um
 proc u {x} {return [expr {int(round($x * 200.0))}]}
@@ -529,7 +530,7 @@ wire_ring vdd [lindex $tail 0] [lindex $tail 2] [lindex $tail 3]
 well_over [list $casc $tail]
 set x [expr {max([lindex $casc 2], [lindex $tail 2]) + 4.0}]
 
-# input pair, a cross-quad of one-row halves with dummies in its own well on the common source,
+# input pair, a cross-quad of one-row halves with dummies in its own well on the tail node,
 # above the input chopper, and a vss ring round the well
 lassign $dev(xsi1) device w l nf nets
 lassign $dev(xdi1) device dummy_w l dummy_nf nets
@@ -540,8 +541,8 @@ set lower [abutted {{dummy xdum1} {xin2b xin2b 1 1} {xin1b xin1b 1 1} {dummy xdu
 set lower_span [span $lower]
 set upper [abutted {{dummy xdum3} {xin1a xin1a 1 1} {xin2a xin2a 1 1} {dummy xdum4}} $pair_left [expr {[lindex $lower_span 3] + 4.0}] pfet]
 set upper_span [span $upper]
-wire_ring common [lindex $lower_span 0] [lindex $lower_span 2] [lindex $lower_span 3]
-wire_ring common [lindex $upper_span 0] [lindex $upper_span 2] [lindex $upper_span 3]
+wire_ring tail [lindex $lower_span 0] [lindex $lower_span 2] [lindex $lower_span 3]
+wire_ring tail [lindex $upper_span 0] [lindex $upper_span 2] [lindex $upper_span 3]
 well_over [concat $lower $upper]
 lassign [span [concat $lower $upper]] px0 py0 px1 py1
 set pair_axis [expr {($px0 + $px1) / 2.0}]
