@@ -34,12 +34,14 @@ test: cells
 signoff: cells netlist
 	signoff run signoff/hydrobridge.toml
 	signoff run signoff/hb_opamp.toml
+	signoff run signoff/fast_hot.toml
 
 # results tables of the last sign-off runs, each figure with its source and run
 results:
 	python3 tools/results.py hydrobridge
 	python3 tools/results.py hydrobridge chop
 	python3 tools/results.py hb_opamp
+	python3 tools/results.py fast_hot
 
 # datasheet and its plots from the last runs of both configurations, which it does not start
 datasheet: setup
@@ -116,7 +118,7 @@ layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/hb_opamp.gds doc/hb_opamp_layout.png
 
 # every bench once at the specification's corner crossings, outside CI; results go in doc/crossings.md
-CROSSINGS := ss_cold_passives_low ff_cold_passives_high ff_hot_low_supply
+CROSSINGS := ss_cold_passives_low ff_cold_passives_high ff_hot_low_supply ff_hot_high_supply
 BENCHES := noise loop ac dcgain mismatch power tran startup
 LISTED := headroom noise_shares
 crossings: cells
