@@ -81,24 +81,24 @@ The chopped mode's rows are the project's own. The noise rows are estimates from
 
 | Row | Parameter | Limit | Typical | Worst | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| chop_gain | chopped gain error, untrimmed, from period averages at plus and minus full scale, both ranges | at most 3 % | 0.154 % | 0.2859 % | ss_hot g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_dc/ss_hot_g64_1 (worst), spec/chop_dc/tt_g64_1 (typical) |
-| chop_power | supply power at zero input with the clock running at 2 MHz and chop high | at most 2.2 mW | 2.073 mW | 2.073 mW | tt g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_dc/tt_g64_0 |
-| chop_offset | residual input offset magnitude in the chopped mode, averaged over ten chop periods, x64 | at most 50 uV | 32.94 uV | 32.94 uV | tt g64=1 sample 8 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_8 |
-| chop_ripple | chopping ripple at vout, peak to peak over the last chop period, x64 | at most 100 mV | 42.79 mV | 42.79 mV | tt g64=1 sample 15 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_15 |
-| chop_noise_1hz | estimated input noise at 1 Hz in the chopped mode, x64, from .noise with the choppers held and the folding sum | at most 15 nV/rtHz | 17.48 nV/rtHz | 19.34 nV/rtHz | ss_hot_passives_low g64=1 | open | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_noise/ss_hot_passives_low_g64_1 (worst), spec/chop_noise/tt_g64_1 (typical) |
+| chop_gain | chopped gain error, untrimmed, from period averages at plus and minus full scale, both ranges | at most 3 % | 0.1132 % | 0.2008 % | ss_cold g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_dc/ss_cold_g64_1 (worst), spec/chop_dc/tt_g64_1 (typical) |
+| chop_power | supply power at zero input with the clock running at 2 MHz and chop high | at most 2.2 mW | 2.079 mW | 2.079 mW | tt g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_dc/tt_g64_0 |
+| chop_offset | residual input offset magnitude in the chopped mode, averaged over ten chop periods, x64 | at most 50 uV | 40.01 uV | 40.01 uV | tt g64=1 sample 16 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_16 |
+| chop_ripple | chopping ripple at vout, peak to peak over the last chop period, x64 | at most 100 mV | 38.27 mV | 38.27 mV | tt g64=1 sample 11 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_11 |
+| chop_noise_1hz | estimated input noise at 1 Hz in the chopped mode, x64, from .noise with the choppers held and the folding sum | at most 15 nV/rtHz | 16.19 nV/rtHz | 17.26 nV/rtHz | ss_hot g64=1 | open | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_noise/ss_hot_g64_1 (worst), spec/chop_noise/tt_g64_1 (typical) |
 | chop_modes_settle | settling of the period-averaged output to 1% of full scale after chop rises while running, both ranges | at most 20 us | 0 us | 0 us | tt g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_0 |
-| chop_modes_held | gain error with the clock stopped, worst of the two held phases, both ranges | at most 3 % | 0.1271 % | 0.1271 % | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_1 |
-| chop_idle_clock | input-referred output shift of the continuous mode between a running and a still clock, both ranges | at most 10 uV | 0.05469 uV | 0.05469 uV | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_1 |
-| chop_pm_ph2_oa1 | phase margin of the first op-amp loop with the choppers held in phase 2, both ranges | at least 55 deg | 79.12 deg | 65.12 deg | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_1 (worst), spec/loop_ph2/tt_g64_1 (typical) |
-| chop_pm_ph2_oa2 | phase margin of the second op-amp loop with the choppers held in phase 2, both ranges | at least 55 deg | 87.1 deg | 83.85 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_0 (worst), spec/loop_ph2/tt_g64_0 (typical) |
-| chop_pm_ph2_buf | phase margin of the reference buffer loop with the choppers held in phase 2, both ranges | at least 55 deg | 86.81 deg | 85.63 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_0 (worst), spec/loop_ph2/tt_g64_0 (typical) |
-| chop_startup | reference settled from a 10 us supply ramp with chop high and the clock running from the ramp's start | at most 20 us | 8.576 us | 8.576 us | tt chop=1 clk_start=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/startup/tt_chop_1_clk_start_0 |
+| chop_modes_held | gain error with the clock stopped, worst of the two held phases, both ranges | at most 3 % | 0.08045 % | 0.08045 % | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_1 |
+| chop_idle_clock | input-referred output shift of the continuous mode between a running and a still clock, both ranges | at most 10 uV | 0.02969 uV | 0.02969 uV | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_modes/tt_g64_1 |
+| chop_pm_ph2_oa1 | phase margin of the first op-amp loop with the choppers held in phase 2, both ranges | at least 55 deg | 76.57 deg | 64.54 deg | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_1 (worst), spec/loop_ph2/tt_g64_1 (typical) |
+| chop_pm_ph2_oa2 | phase margin of the second op-amp loop with the choppers held in phase 2, both ranges | at least 55 deg | 86.74 deg | 83.44 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_0 (worst), spec/loop_ph2/tt_g64_0 (typical) |
+| chop_pm_ph2_buf | phase margin of the reference buffer loop with the choppers held in phase 2, both ranges | at least 55 deg | 86.82 deg | 85.63 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop_ph2/ss_hot_passives_low_g64_0 (worst), spec/loop_ph2/tt_g64_0 (typical) |
+| chop_startup | reference settled from a 10 us supply ramp with chop high and the clock running from the ramp's start | at most 20 us | 8.571 us | 8.571 us | tt chop=1 clk_start=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/startup/tt_chop_1_clk_start_0 |
 | chop_overlap | least make-before-break overlap of the phase lines over every phase change, so that no switch pair leaves a gap | at least 0.5 ns | 1.038 ns | 0.7496 ns | ff_cold | met | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ff_cold (worst), spec/clkgen/tt (typical) |
 | chop_overlap_max | longest overlap, during which the fold switches tie the two cascode sources together | at most 2.5 ns | 1.056 ns | 1.538 ns | ss_cold | met | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ss_cold (worst), spec/clkgen/tt (typical) |
 | chop_duty_high | length of phase 1 over the chop period, with clk at 40% duty | at most 50.5 % | 50.1 % | 50.15 % | ss_hot | met | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ss_hot (worst), spec/clkgen/tt (typical) |
 | chop_duty_low | length of phase 1 over the chop period, with clk at 40% duty | at least 49.5 % | 50.1 % | 50.07 % | ff_cold | met | schematic | `signoff run signoff/hydrobridge.toml`, spec/clkgen/ff_cold (worst), spec/clkgen/tt (typical) |
-| chop_offset_goal (stretch) | residual input offset magnitude in the chopped mode, x64 | at most 10 uV | 32.94 uV | 32.94 uV | tt g64=1 sample 8 | missed | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_8 |
-| chop_noise_10k (stretch) | estimated input noise at 10 kHz in the chopped mode, x64, typical | at most 12 nV/rtHz | 11.13 nV/rtHz | 11.13 nV/rtHz | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_noise/tt_g64_1 |
+| chop_offset_goal (stretch) | residual input offset magnitude in the chopped mode, x64 | at most 10 uV | 40.01 uV | 40.01 uV | tt g64=1 sample 16 | missed | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_zero/tt_g64_1_sample_16 |
+| chop_noise_10k (stretch) | estimated input noise at 10 kHz in the chopped mode, x64, typical | at most 12 nV/rtHz | 10.58 nV/rtHz | 10.58 nV/rtHz | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/chop_noise/tt_g64_1 |
 
 ## Range change
 
@@ -106,12 +106,12 @@ g64 is a static pin, but a system may still change it while running. The table g
 
 | Change | Output step | Settled to 1% | Settled to 0.1% | Source | Run |
 |---|---|---|---|---|---|
-| x64 to x8 | 111.6 mV | 0.75 us | 1.25 us | extracted hb_opamp | `make range-change`, spec/range_change/ss_cold_g64_1.0 |
-| x8 to x64 | 111.6 mV | 7.47 us | 11.65 us | extracted hb_opamp | `make range-change`, spec/range_change/ss_cold_g64_0.0 |
+| x64 to x8 | 111.7 mV | 0.71 us | 1.19 us | extracted hb_opamp | `make range-change`, spec/range_change/ss_cold_g64_1.0 |
+| x8 to x64 | 111.7 mV | 7.19 us | 11.21 us | extracted hb_opamp | `make range-change`, spec/range_change/ss_cold_g64_0.0 |
 
 ## Layout
 
-The op-amp core, hb_opamp with its bias mirror and its three choppers, is drawn by the Magic script layout/hb_opamp.tcl from the kit's device generators (`make layout`), 325 by 278 um. The input pair is a common-centroid cross-quad of four half-width devices with dummies, in a well ringed by a wired vss ring, with the four input switches as one group beside it. The tail and its cascode sit in their own n-well. The supplies run as metal4 straps over each row, and the phase lines have their own tracks, shielded from the high-impedance nets and the inputs. The Miller array of eleven MIM units sits in a tier below the fold path. The image is drawn from the GDS by tools/layout_png.py (`make layout-png`).
+The op-amp core, hb_opamp with its bias mirror and its three choppers, is drawn by the Magic script layout/hb_opamp.tcl from the kit's device generators (`make layout`), 362 by 279 um. The input pair is a common-centroid cross-quad of four half-width devices with dummies, in a well on the tail node ringed by a wired vss ring, with the four input switches as one group beside it. The tail and its cascode sit in their own n-well. The supplies run as metal4 straps over each row, and the phase lines have their own tracks, shielded from the high-impedance nets and the inputs. The Miller array of eleven MIM units sits in a tier below the fold path. The image is drawn from the GDS by tools/layout_png.py (`make layout-png`).
 
 ![hb_opamp layout](hb_opamp_layout.png)
 
@@ -130,28 +130,28 @@ The worst figure of a row is taken over every corner that the row names and both
 
 | Row | Parameter | Limit | Typical | Worst | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| noise_x64 | input-referred noise at 10 kHz, x64 | at most 20 nV/rtHz | 14.03 nV/rtHz | 15.4 nV/rtHz | ss_hot g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/noise/ss_hot_g64_1 (worst), spec/noise/tt_g64_1 (typical) |
-| pm_oa1 | phase margin, first op-amp loop, both ranges | at least 55 deg | 79.11 deg | 65.12 deg | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_1 (worst), spec/loop/tt_g64_1 (typical) |
-| pm_oa2 | phase margin, second op-amp loop, both ranges | at least 55 deg | 87.1 deg | 83.85 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_0 (worst), spec/loop/tt_g64_0 (typical) |
-| pm_buf | phase margin, reference buffer loop, both ranges | at least 55 deg | 86.81 deg | 85.63 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_0 (worst), spec/loop/tt_g64_0 (typical) |
-| bw_x8 | -3 dB bandwidth, x8 | at least 500 kHz | 886.9 kHz | 702.5 kHz | ss_cold g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/ac/ss_cold_g64_0 (worst), spec/ac/tt_g64_0 (typical) |
-| bw_x64 | -3 dB bandwidth, x64 | at least 80 kHz | 107.2 kHz | 87.61 kHz | ss_cold g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/ac/ss_cold_g64_1 (worst), spec/ac/tt_g64_1 (typical) |
-| gain_error | DC gain error, untrimmed, both ranges | at most 3 % | 0.0784 % | 0.1503 % | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/dcgain/ss_hot_passives_low_g64_1 (worst), spec/dcgain/tt_g64_1 (typical) |
-| offset | worst input offset magnitude of the mismatch run, untrimmed, both ranges | at most 5 mV | 1.829 mV | 1.829 mV | tt g64=0 sample 15 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_0_sample_15 |
-| cmrr_x64 | CMRR at DC, x64, worst sample with resistor mismatch | at least 66 dB | 83.14 dB | 83.14 dB | tt g64=1 sample 2 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_1_sample_2 |
-| power | supply power at typical, from a transient | at most 2.2 mW | 2.065 mW | 2.065 mW | tt | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/power/tt |
-| function_tt | 1 kHz bridge signal through the whole channel, gain error at typical, both ranges | at most 3 % | 0.08234 % | 0.08234 % | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/tt_g64_1 |
-| function | 1 kHz bridge signal through the whole channel, gain error at every corner, both ranges | at most 3 % | 0.08234 % | 0.1494 % | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/ss_hot_passives_low_g64_1 (worst), spec/tran/tt_g64_1 (typical) |
+| noise_x64 | input-referred noise at 10 kHz, x64 | at most 20 nV/rtHz | 13.03 nV/rtHz | 14.74 nV/rtHz | ss_hot g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/noise/ss_hot_g64_1 (worst), spec/noise/tt_g64_1 (typical) |
+| pm_oa1 | phase margin, first op-amp loop, both ranges | at least 55 deg | 76.56 deg | 64.53 deg | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_1 (worst), spec/loop/tt_g64_1 (typical) |
+| pm_oa2 | phase margin, second op-amp loop, both ranges | at least 55 deg | 86.75 deg | 83.45 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_0 (worst), spec/loop/tt_g64_0 (typical) |
+| pm_buf | phase margin, reference buffer loop, both ranges | at least 55 deg | 86.82 deg | 85.63 deg | ss_hot_passives_low g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/loop/ss_hot_passives_low_g64_0 (worst), spec/loop/tt_g64_0 (typical) |
+| bw_x8 | -3 dB bandwidth, x8 | at least 500 kHz | 977 kHz | 752.6 kHz | ss_cold g64=0 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/ac/ss_cold_g64_0 (worst), spec/ac/tt_g64_0 (typical) |
+| bw_x64 | -3 dB bandwidth, x64 | at least 80 kHz | 115.3 kHz | 91.02 kHz | ss_cold g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/ac/ss_cold_g64_1 (worst), spec/ac/tt_g64_1 (typical) |
+| gain_error | DC gain error, untrimmed, both ranges | at most 3 % | 0.05208 % | 0.0855 % | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/dcgain/ss_hot_passives_low_g64_1 (worst), spec/dcgain/tt_g64_1 (typical) |
+| offset | worst input offset magnitude of the mismatch run, untrimmed, both ranges | at most 5 mV | 1.701 mV | 1.701 mV | tt g64=0 sample 11 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_0_sample_11 |
+| cmrr_x64 | CMRR at DC, x64, worst sample with resistor mismatch | at least 66 dB | 76.39 dB | 76.39 dB | tt g64=1 sample 8 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/mismatch/tt_g64_1_sample_8 |
+| power | supply power at typical, from a transient | at most 2.2 mW | 2.071 mW | 2.071 mW | tt | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/power/tt |
+| function_tt | 1 kHz bridge signal through the whole channel, gain error at typical, both ranges | at most 3 % | 0.05414 % | 0.05414 % | tt g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/tt_g64_1 |
+| function | 1 kHz bridge signal through the whole channel, gain error at every corner, both ranges | at most 3 % | 0.05414 % | 0.08223 % | ss_hot_passives_low g64=1 | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/tran/ss_hot_passives_low_g64_1 (worst), spec/tran/tt_g64_1 (typical) |
 | startup | reference settled, counted from the start of a 10 us supply ramp | at most 20 us | 8.575 us | 10.19 us | ss_cold | met | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/startup/ss_cold (worst), spec/startup/tt (typical) |
-| model_bw_x64 | x64 bandwidth of the model against the transistors | at most 10 % | 0.2102 % | 0.321 % | ss_cold | met | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_cold (worst), spec/model/tt (typical) |
-| noise_x64_typ (stretch) | input-referred noise at 10 kHz, x64, typical | at most 12 nV/rtHz | 14.03 nV/rtHz | 14.03 nV/rtHz | tt g64=1 | missed | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/noise/tt_g64_1 |
-| thd_x8 (stretch) | THD of a 1 Vpp, 1 kHz output at x8, on the model | at most -60 dBc | -114 dBc | -100.4 dBc | ss_hot_passives_low | met | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_hot_passives_low (worst), spec/model/tt (typical) |
+| model_bw_x64 | x64 bandwidth of the model against the transistors | at most 10 % | 0.2686 % | 0.33 % | ss_hot | met | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_hot (worst), spec/model/tt (typical) |
+| noise_x64_typ (stretch) | input-referred noise at 10 kHz, x64, typical | at most 12 nV/rtHz | 13.03 nV/rtHz | 13.03 nV/rtHz | tt g64=1 | missed | extracted hb_opamp | `signoff run signoff/hydrobridge.toml`, spec/noise/tt_g64_1 |
+| thd_x8 (stretch) | THD of a 1 Vpp, 1 kHz output at x8, on the model | at most -60 dBc | -114.6 dBc | -101.9 dBc | ss_hot_passives_low | met | model | `signoff run signoff/hydrobridge.toml`, spec/model/ss_hot_passives_low (worst), spec/model/tt (typical) |
 
 The op-amp core is also judged alone, as a unity-gain follower driving 3 pF at the bridge's 0.5 V common mode:
 
 | Row | Parameter | Limit | Typical | Worst | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| pm_unity | phase margin of the op-amp alone as a unity-gain follower driving 3 pF, at the bridge's 0.5 V common mode | at least 55 deg | 73.53 deg | 61.49 deg | ss_hot_passives_low | met | extracted hb_opamp with wire resistance | `signoff run signoff/hb_opamp.toml`, spec/unity/ss_hot_passives_low (worst), spec/unity/tt (typical) |
+| pm_unity | phase margin of the op-amp alone as a unity-gain follower driving 3 pF, at the bridge's 0.5 V common mode | at least 55 deg | 71.27 deg | 62.31 deg | ss_hot_passives_low | met | extracted hb_opamp with wire resistance | `signoff run signoff/hb_opamp.toml`, spec/unity/ss_hot_passives_low (worst), spec/unity/tt (typical) |
 
 ## Model against transistors
 
@@ -159,14 +159,14 @@ The behavioural model is the channel in real-number SystemVerilog, with every pa
 
 | Figure | Quantity | Source | tt | ss_cold | ss_hot | ff_cold | ss_hot_passives_low |
 |---|---|---|---|---|---|---|---|
-| bw64_khz | x64 bandwidth | model | 107.2 kHz | 87.51 kHz | 90.14 kHz | 135 kHz | 141.2 kHz |
-| bw64_spice_khz | x64 bandwidth | transistors, extracted hb_opamp | 107.4 kHz | 87.79 kHz | 90.32 kHz | 135.2 kHz | 141.3 kHz |
-| bw64_err_pct | x64 bandwidth error of the model | model | 0.2102 % | 0.321 % | 0.2026 % | 0.1722 % | 0.01974 % |
-| bw8_khz | x8 bandwidth | model | 871.2 kHz | 686 kHz | 719.4 kHz | 1125 kHz | 1232 kHz |
-| bw8_spice_khz | x8 bandwidth | transistors, extracted hb_opamp | 888.9 kHz | 704 kHz | 739.5 kHz | 1134 kHz | 1244 kHz |
-| noise_10k_nv | input-referred noise at 10 kHz | model | 13.71 nV/rtHz | 12.61 nV/rtHz | 15.2 nV/rtHz | 11.86 nV/rtHz | 14.27 nV/rtHz |
-| noise_spice_10k_nv | input-referred noise at 10 kHz | transistors, extracted hb_opamp | 14.03 nV/rtHz | 12.92 nV/rtHz | 15.4 nV/rtHz | 12.28 nV/rtHz | 14.59 nV/rtHz |
-| thd_x8_dbc | THD, 1 Vpp at 1 kHz, x8 | model | -114 dBc | -109.1 dBc | -102.8 dBc | -112.3 dBc | -100.4 dBc |
+| bw64_khz | x64 bandwidth | model | 115.2 kHz | 90.91 kHz | 94.08 kHz | 151.7 kHz | 147.8 kHz |
+| bw64_spice_khz | x64 bandwidth | transistors, extracted hb_opamp | 115.6 kHz | 91.2 kHz | 94.39 kHz | 151.9 kHz | 147.8 kHz |
+| bw64_err_pct | x64 bandwidth error of the model | model | 0.2686 % | 0.3261 % | 0.33 % | 0.1106 % | 0.03744 % |
+| bw8_khz | x8 bandwidth | model | 967.3 kHz | 739.5 kHz | 774.3 kHz | 1312 kHz | 1351 kHz |
+| bw8_spice_khz | x8 bandwidth | transistors, extracted hb_opamp | 979 kHz | 754.2 kHz | 794.5 kHz | 1299 kHz | 1344 kHz |
+| noise_10k_nv | input-referred noise at 10 kHz | model | 12.8 nV/rtHz | 12.01 nV/rtHz | 14.61 nV/rtHz | 10.64 nV/rtHz | 13.67 nV/rtHz |
+| noise_spice_10k_nv | input-referred noise at 10 kHz | transistors, extracted hb_opamp | 13.03 nV/rtHz | 12.22 nV/rtHz | 14.74 nV/rtHz | 10.94 nV/rtHz | 13.9 nV/rtHz |
+| thd_x8_dbc | THD, 1 Vpp at 1 kHz, x8 | model | -114.6 dBc | -109.4 dBc | -103.6 dBc | -113.5 dBc | -101.9 dBc |
 | sim_diff_pct | bandwidth, Verilator against Icarus Verilog | model | 0 % | 0 % | 0 % | 0 % | 0 % |
 | Run | `signoff run signoff/hydrobridge.toml` | | spec/model/tt | spec/model/ss_cold | spec/model/ss_hot | spec/model/ff_cold | spec/model/ss_hot_passives_low |
 
@@ -197,9 +197,9 @@ These items stand open in the project's pending list.
 
 | Item | Reason |
 |---|---|
-| hydrobridge:spec:chop_noise_1hz | unmet after 3 of 3 attempts: the kept design gives 16.36 to 19.34 nV/rtHz at 1 Hz, x64, on the extracted op-amp (sign-off run), against 15, because the folding cascodes outside the choppers reach the input divided only by gm1/g_fold of about 100; attempt 3, pfet input cascodes inside the choppers (gm1/g_fold 273), met the row on the drawn core (14.99 at ss_hot_passives_low) but pinned the pair's drain, which tripled its output conductance and took cmrr_x64 to 63.2 dB against 66, so it was not kept; a cascode gate that follows the common source is the next step (doc/notes/chopped-mode.md) |
-| chop_offset_goal | stretch row, unmet: the worst of 30 samples at tt, x64, is 32.9 uV on the extracted op-amp, against 10; the samples lie at -12.8 uV mean and 11.7 uV one sigma, set mostly by the ladder units beside v1 and the cascode sources outside the choppers, which chopping does not reach (doc/notes/chopped-mode.md) |
-| noise_x64_typ | stretch row, unmet after 1 of 3 attempts: 14.03 nV/rtHz at tt, x64, on the extracted op-amp (sign-off run), against 12; the chopped op-amp's larger cascode and load currents added 0.84 nV/rtHz to the 13.19 of the continuous design; the attempt with twice the pair area reached 10.76 on the schematic but cost the op-amp's margin at ss_hot_passives_low (doc/notes/opamp-noise-attempt-1.md), so it was not kept |
-| miller-plate-coupling | tool: the kit's Magic tech file puts capm on plane cap1, ordered after metal5, so the sign-off's extraction counts metal4 over metal3 across hb_opamp's MIM array (897 fF from zero to out) although the capm plates shield it, and the extracted margins read 1.1 to 2.2 deg high; tools/miller_plates.py stands in at every corner and gives pm_unity 59.18 deg at ss_hot_passives_low with that coupling taken out, against 55 |
-| channel-rc | the channel runs on the core's capacitance-only extraction in CI; make signoff-rc (rc/hydrobridge_rc.toml) judges the locked rows on the extraction with wire resistance and takes CPU-hours, and it has not been completed on the final core: noise_x64 (15.51 nV/rtHz), pm_oa1, pm_oa2, pm_buf (64.27, 84.29, 85.63 deg), bw_x8 and bw_x64 (691.7, 86.55 kHz) ran at every corner and meet their rows, gain_error (5 of 10 runs, 0.085%), offset (53 of 60, 1.494 mV) and cmrr_x64 (23 of 30, 83.28 dB) meet them where they ran, and power, function, startup and model_bw_x64 were not run on it (README, Verification) |
-| range-change-rc | the reported slow tail after a change from x64 to x8 was not reproduced on any netlist here: the first drawn core's extraction settles to 0.1% in 1.17 us and the final core's merged extraction in 1.25 us at ss_cold, and the only slow difference found is trapezoidal ringing on g64p that gear integration removes; the records on the resistance extraction (make range-change-rc) take hours of one core and have not finished (doc/notes/range-change.md) |
+| hydrobridge:spec:chop_noise_1hz | unmet after 3 of 3 attempts: the kept design gives 16.09 to 17.26 nV/rtHz at 1 Hz, x64, on the extracted op-amp (sign-off run), against 15, because the folding cascodes outside the choppers reach the input divided only by gm1/g_fold of 101 to 109; attempt 3, pfet input cascodes inside the choppers (gm1/g_fold 273), met the row on the drawn core (14.99 at ss_hot_passives_low) but pinned the pair's drain, which tripled its output conductance and took cmrr_x64 to 63.2 dB against 66, so it was not kept; a cascode gate that follows the common source is the next step (doc/notes/chopped-mode.md) |
+| chop_offset_goal | stretch row, unmet: the worst of 30 samples at tt, x64, is 40.0 uV on the extracted op-amp, against 10; the samples lie at -9.8 uV mean and 14.0 uV one sigma, set mostly by the ladder units beside v1 and the cascode sources outside the choppers, which chopping does not reach (doc/notes/chopped-mode.md) |
+| noise_x64_typ | stretch row, unmet after 1 of 3 attempts: 13.03 nV/rtHz at tt, x64, on the extracted op-amp (sign-off run), against 12; the attempt with twice the pair area reached 10.76 on the schematic but cost the op-amp's margin at ss_hot_passives_low (doc/notes/opamp-noise-attempt-1.md), so it was not kept |
+| miller-plate-coupling | tool: the kit's Magic tech file puts capm on plane cap1, ordered after metal5, so the sign-off's extraction counts metal4 over metal3 across hb_opamp's MIM array (895 fF from zero to out) although the capm plates shield it, and the extracted margins read 1.0 to 2.1 deg high; tools/miller_plates.py stands in at every corner and gives pm_unity 60.18 deg at ss_hot_passives_low with that coupling taken out, against 55 |
+| channel-rc | the channel runs on the core's capacitance-only extraction in CI; make signoff-rc (rc/hydrobridge_rc.toml) judges the locked rows on the extraction with wire resistance and takes CPU-hours, and it has not been run on the present core; on the core before the first stage's repair at fast and hot it was not completed: noise_x64 (15.51 nV/rtHz), pm_oa1, pm_oa2, pm_buf (64.27, 84.29, 85.63 deg), bw_x8 and bw_x64 (691.7, 86.55 kHz) ran at every corner and meet their rows, gain_error (5 of 10 runs, 0.085%), offset (53 of 60, 1.494 mV) and cmrr_x64 (23 of 30, 83.28 dB) meet them where they ran, and power, function, startup and model_bw_x64 were not run on it (README, Verification) |
+| range-change-rc | the reported slow tail after a change from x64 to x8 was not reproduced on any netlist here: the first drawn core's extraction settles to 0.1% in 1.17 us and the present core's merged extraction in 1.19 us at ss_cold, and the only slow difference found is trapezoidal ringing on g64p that gear integration removes; the records on the resistance extraction (make range-change-rc) take hours of one core and have not finished (doc/notes/range-change.md) |

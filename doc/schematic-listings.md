@@ -15,16 +15,17 @@ Full scale is 40 mV at x8 and 4 mV at x64. Each entry is the lesser of the two e
 
 | Corner | Bias current | OA1, x8 | OA2, x8 | OA1, x64 | OA2, x64 |
 |---|---|---|---|---|---|
-| tt | 11.5 uA | 69.5 | 69.0 | 69.5 | 69.0 |
-| ss_cold | 8.5 uA | 58.5 | 58.5 | 58.5 | 58.5 |
-| ss_hot | 11.6 uA | 81.1 | 80.8 | 81.3 | 80.9 |
-| ff_cold | 11.5 uA | 60.8 | 60.3 | 60.8 | 60.4 |
-| ss_hot_passives_low | 15.8 uA | 68.7 | 68.7 | 68.7 | 68.7 |
-| ss_cold_passives_low (crossing) | 11.7 uA | 52.7 | 52.8 | 52.8 | 52.8 |
-| ff_cold_passives_high (crossing) | 8.4 uA | 67.1 | 66.7 | 67.1 | 66.8 |
-| ff_hot_low_supply (crossing) | 15.4 uA | 67.5 | 56.0 | 67.5 | 62.8 |
+| tt | 11.5 uA | 74.6 | 74.6 | 74.7 | 74.7 |
+| ss_cold | 8.5 uA | 62.1 | 62.1 | 62.3 | 62.3 |
+| ss_hot | 11.6 uA | 83.3 | 83.3 | 83.5 | 83.5 |
+| ff_cold | 11.5 uA | 59.6 | 59.6 | 59.6 | 59.7 |
+| ss_hot_passives_low | 15.8 uA | 72.6 | 72.6 | 72.8 | 72.8 |
+| ss_cold_passives_low (crossing) | 11.7 uA | 56.4 | 56.4 | 56.7 | 56.7 |
+| ff_cold_passives_high (crossing) | 8.4 uA | 64.8 | 64.8 | 64.8 | 64.8 |
+| ff_hot_low_supply (crossing) | 15.4 uA | 35.0 | 35.0 | 35.0 | 35.0 |
+| ff_hot_high_supply (crossing) | 15.5 uA | 40.5 | 40.5 | 40.5 | 40.5 |
 
-Every signal-path device stays in saturation over full scale. The least margin is 52.7 mV, at ss_cold_passives_low. At ff_hot_low_supply OA2's margin falls at +full scale, where its output swings highest.
+Every signal-path device stays in saturation over full scale. The least margin is 35.0 mV, at ff_hot_low_supply, and 40.5 mV at ff_hot_high_supply, both the diode-side mirror cascode xcp1's; over the five sign-off corners it is 59.6 mV, at ff_cold.
 
 ## Noise shares
 
@@ -32,21 +33,23 @@ Each entry is a density at 10 kHz referred to vinp - vinn, in nV/rtHz, with the 
 
 | Corner | Range | Total | OA1 | OA2 | Ladder | Bias | Buffer |
 |---|---|---|---|---|---|---|---|
-| tt | x8 | 16.52 | 8.78 | 8.78 | 10.89 | 0.10 | 0.06 |
-| tt | x64 | 13.19 | 8.78 | 8.78 | 4.43 | 0.16 | 0.04 |
-| ss_cold | x8 | 15.24 | 8.02 | 8.02 | 10.19 | 0.10 | 0.08 |
-| ss_cold | x64 | 12.11 | 8.02 | 8.02 | 4.26 | 0.15 | 0.05 |
-| ss_hot | x8 | 18.66 | 9.45 | 9.45 | 13.03 | 0.10 | 0.09 |
-| ss_hot | x64 | 14.46 | 9.45 | 9.45 | 5.55 | 0.17 | 0.06 |
-| ff_cold | x8 | 14.05 | 7.78 | 7.79 | 8.73 | 0.17 | 0.04 |
-| ff_cold | x64 | 11.52 | 7.78 | 7.79 | 3.40 | 0.20 | 0.03 |
-| ss_hot_passives_low | x8 | 17.07 | 8.99 | 8.99 | 11.39 | 0.09 | 0.05 |
-| ss_hot_passives_low | x64 | 13.67 | 8.99 | 8.99 | 5.01 | 0.14 | 0.03 |
-| ss_cold_passives_low (crossing) | x8 | 13.92 | 7.57 | 7.57 | 8.89 | 0.08 | 0.04 |
-| ss_cold_passives_low (crossing) | x64 | 11.37 | 7.57 | 7.57 | 3.83 | 0.12 | 0.03 |
-| ff_cold_passives_high (crossing) | x8 | 15.34 | 8.20 | 8.20 | 10.05 | 0.20 | 0.08 |
-| ff_cold_passives_high (crossing) | x64 | 12.22 | 8.20 | 8.20 | 3.88 | 0.23 | 0.05 |
-| ff_hot_low_supply (crossing) | x8 | 17.43 | 9.37 | 9.37 | 11.32 | 0.17 | 0.05 |
-| ff_hot_low_supply (crossing) | x64 | 14.11 | 9.37 | 9.37 | 4.83 | 0.20 | 0.04 |
+| tt | x8 | 16.39 | 8.67 | 8.67 | 10.89 | 0.13 | 0.06 |
+| tt | x64 | 13.03 | 8.67 | 8.67 | 4.43 | 0.11 | 0.04 |
+| ss_cold | x8 | 15.33 | 8.10 | 8.10 | 10.19 | 0.15 | 0.08 |
+| ss_cold | x64 | 12.22 | 8.10 | 8.10 | 4.26 | 0.11 | 0.05 |
+| ss_hot | x8 | 18.87 | 9.65 | 9.65 | 13.03 | 0.16 | 0.09 |
+| ss_hot | x64 | 14.74 | 9.65 | 9.65 | 5.55 | 0.13 | 0.06 |
+| ff_cold | x8 | 13.58 | 7.35 | 7.35 | 8.73 | 0.15 | 0.04 |
+| ff_cold | x64 | 10.94 | 7.35 | 7.35 | 3.40 | 0.13 | 0.03 |
+| ss_hot_passives_low | x8 | 17.25 | 9.16 | 9.16 | 11.39 | 0.11 | 0.05 |
+| ss_hot_passives_low | x64 | 13.89 | 9.16 | 9.16 | 5.01 | 0.10 | 0.03 |
+| ss_cold_passives_low (crossing) | x8 | 13.95 | 7.60 | 7.60 | 8.89 | 0.09 | 0.04 |
+| ss_cold_passives_low (crossing) | x64 | 11.41 | 7.60 | 7.60 | 3.83 | 0.07 | 0.03 |
+| ff_cold_passives_high (crossing) | x8 | 14.94 | 7.81 | 7.81 | 10.05 | 0.19 | 0.08 |
+| ff_cold_passives_high (crossing) | x64 | 11.71 | 7.81 | 7.81 | 3.88 | 0.17 | 0.05 |
+| ff_hot_low_supply (crossing) | x8 | 17.31 | 9.26 | 9.26 | 11.32 | 0.11 | 0.05 |
+| ff_hot_low_supply (crossing) | x64 | 13.96 | 9.26 | 9.26 | 4.83 | 0.10 | 0.04 |
+| ff_hot_high_supply (crossing) | x8 | 16.96 | 9.00 | 9.00 | 11.21 | 0.11 | 0.05 |
+| ff_hot_high_supply (crossing) | x64 | 13.52 | 9.00 | 9.00 | 4.57 | 0.10 | 0.03 |
 
-At x64 the two op-amps give most of the noise, and the eight input-pair halves (xin1a, xin1b, xin2a and xin2b of each) are the largest devices, 3.32 nV/rtHz each at tt. At x8 the ladder's share is the largest, because each sense tap sits behind about seven units of the string (56 in parallel with 8, 3.5 kohm), against about one unit at x64. The resistors' shares hold their thermal noise only, because the kit models no flicker noise in res_high_po.
+At x64 the two op-amps give most of the noise, and the eight input-pair halves (xin1a, xin1b, xin2a and xin2b of each) are the largest devices, 3.23 nV/rtHz each at tt. At x8 the ladder's share is the largest, because each sense tap sits behind about seven units of the string (56 in parallel with 8, 3.5 kohm), against about one unit at x64. The resistors' shares hold their thermal noise only, because the kit models no flicker noise in res_high_po.

@@ -83,7 +83,7 @@ g64 is a static pin, but a system may still change it while running. The table g
 
 ## Layout
 
-The op-amp core, hb_opamp with its bias mirror and its three choppers, is drawn by the Magic script layout/hb_opamp.tcl from the kit's device generators (`make layout`), 325 by 278 um. The input pair is a common-centroid cross-quad of four half-width devices with dummies, in a well ringed by a wired vss ring, with the four input switches as one group beside it. The tail and its cascode sit in their own n-well. The supplies run as metal4 straps over each row, and the phase lines have their own tracks, shielded from the high-impedance nets and the inputs. The Miller array of eleven MIM units sits in a tier below the fold path. The image is drawn from the GDS by tools/layout_png.py (`make layout-png`).
+The op-amp core, hb_opamp with its bias mirror and its three choppers, is drawn by the Magic script layout/hb_opamp.tcl from the kit's device generators (`make layout`), 362 by 279 um. The input pair is a common-centroid cross-quad of four half-width devices with dummies, in a well on the tail node ringed by a wired vss ring, with the four input switches as one group beside it. The tail and its cascode sit in their own n-well. The supplies run as metal4 straps over each row, and the phase lines have their own tracks, shielded from the high-impedance nets and the inputs. The Miller array of eleven MIM units sits in a tier below the fold path. The image is drawn from the GDS by tools/layout_png.py (`make layout-png`).
 
 ![hb_opamp layout](hb_opamp_layout.png)
 

@@ -80,6 +80,6 @@ The residual offset is the period-averaged (vout - ref)/G at zero input, x64, ov
 
 Attempt 3 acts on the two largest terms that chopping leaves. Larger centre units lower the ladder term (a first cut at 4.3 times the area took it from 16.6 to 12.0 uV one sigma). The dummies, whose gates move opposite to the input switches', inject charge of the opposite sign onto the gate nodes at every phase change. Because the phases overlap, the two dummies on one gate node switch in opposite directions at each change, so their net effect follows the timing of the edges rather than a simple charge balance. Without the input cascodes they moved the nominal offset at tt from -15.9 to -11.9 uV at x64 and from +101.6 to -1.6 uV at x8 (w 12: +30 uV, w 24: -37 uV at x8). With the input cascodes of the third noise attempt, which were not kept, the nominal x8 offset was -14.2, -24.4 and -43.6 uV at tt, ss_cold and ff_cold, against +87.6, +73.5 and +52.8 uV without the dummies, all on the schematic. Longer loads (w 184, l 2) would lower the op-amps' term but cost 5.4 deg of unity margin at ss_hot_passives_low, so they were not tried further. The dummies and the input cascodes add instances, so the mismatch draws of the later cells differ from those of attempt 2, and the figures compare distributions, not samples.
 
-With attempt 3 the 30 samples at x64, tt, lie at -12.8 uV mean and 11.7 uV one sigma on the drawn core (worst 32.9 uV in sample 8, `signoff run signoff/hydrobridge.toml`, spec/chop_zero), so chop_offset is met. The drawn core's spread is wider than the schematic's, partly from unequal phase coupling onto the fold nodes (fold1 to ph1b 0.82 fF against 0.11 fF on fold2), which the pair's riser clusters, not mirrored by net, make hard to balance. The first cut of the centre units used a wider sub-unit (w 11.46, l 16.35) for the same 500 ohm at tt, but the kit's head resistance goes with 1/w and has no temperature coefficient, so those units moved the x64 gain by 0.36% from -40 to 85 C. Four by four standard sub-units track the rest of the string at every corner and temperature. The x8 offset over 30 samples is run by `make chop-zero-x8` and recorded in the README.
+With attempt 3 the 30 samples at x64, tt, lay at -12.8 uV mean and 11.7 uV one sigma on the drawn core (worst 32.9 uV in sample 8). On the present core, with the first stage repaired for fast and hot (`doc/notes/opamp-fast-hot-headroom.md`), they lie at -9.8 uV mean and 14.0 uV one sigma (worst 40.0 uV in sample 16, `signoff run signoff/hydrobridge.toml`, spec/chop_zero), so chop_offset is met. The drawn core's spread is wider than the schematic's, partly from unequal phase coupling onto the fold nodes (fold1 to ph1b 0.82 fF against 0.11 fF on fold2), which the pair's riser clusters, not mirrored by net, make hard to balance. The first cut of the centre units used a wider sub-unit (w 11.46, l 16.35) for the same 500 ohm at tt, but the kit's head resistance goes with 1/w and has no temperature coefficient, so those units moved the x64 gain by 0.36% from -40 to 85 C. Four by four standard sub-units track the rest of the string at every corner and temperature. The x8 offset over 30 samples is run by `make chop-zero-x8` and recorded in the README.
 
 The centre units' size is typed into cells/hb_ladder.py, which writes cells/hb_ladder.spice.

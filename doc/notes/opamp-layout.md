@@ -4,7 +4,7 @@ The core is drawn by layout/hb_opamp.tcl, which Magic runs in batch (`make layou
 
 ## Floorplan
 
-The pfets stand in a row above a horizontal routing channel and the nfets and bias resistors hang in a row below it. The Miller array lies in a second tier under the fold path. The drawn core is 326.0 um wide and 279.1 um high (90,985 um2, against 127,500 um2 for the core before the choppers), and the outlines of the generated cells cover 42.8% of it.
+The pfets stand in a row above a horizontal routing channel and the nfets and bias resistors hang in a row below it. The Miller array lies in a second tier under the fold path. The drawn core is 361.5 um wide and 279.1 um high (100,896 um2, against 127,500 um2 for the core before the choppers), and the outlines of the generated cells cover 44.5% of it.
 
 | Row | Left to right |
 |---|---|
@@ -12,16 +12,16 @@ The pfets stand in a row above a horizontal routing channel and the nfets and bi
 | nfet | xrcp, xrpc, xrcn, xrscp, xrspc, xrsref, xrs1, xrs2; xnref with xpcsink and xcpsink under it; xsink1, xsink2 as a cross-quad; xsf1, xsf3, xsf4, xsf2; xcn1, xcn2 in A B B A; xdrive; xrzero |
 | under the nfet row | the Miller array, 6 units over 5, from under the sinks to beside xrzero |
 
-The sinks are centred under the pair (both on x = 193.4 um), and the fold chopper stands under the pfet cascodes with the folding cascodes beside it. In both bands together, `first` runs on 66 um of track, `mirror` on 79 um, `zero` on 4 um, the folds on 108 and 130 um, cs1 and cs2 on 51 and 36 um, inp and inn on 4.5 and 8 um, and gp1 and gp2 on 36 and 34 um. xdiode stands between xload and xtail, the two large devices that it mirrors, and xnref beside the sinks. The mirror loads' replica xlrep stands at the end of the load group.
+The sinks are centred under the pair (both on x = 193.4 um), and the fold chopper stands under the pfet cascodes with the folding cascodes beside it. In both bands together, the horizontal tracks of `first` and `mirror` are 76 and 84.5 um long, `zero` 6 um, the folds 183 and 200.5 um, cs1 and cs2 51 and 37.5 um, inp and inn 6 um each, and gp1 and gp2 35.5 and 33.5 um, summed over the script's list of horizontal tracks. xdiode stands between xload and xtail, the two large devices that it mirrors, and xnref beside the sinks. The mirror loads' replica xlrep stands at the end of the load group.
 
 ## Matching
 
 | Group | Drawn as |
 |---|---|
-| input pair | cross-quad of the four half devices, xin1a xin2a over xin2b xin1b, each half one row of 12 fingers of 26 um, with a one-finger dummy at each end of both rows whose drain, gate, source and body are on `common`; one n-well over the quad, tied to `common` through the guard rings, and a wired vss ring round the well |
+| input pair | cross-quad of the four half devices, xin1a xin2a over xin2b xin1b, each half one row of 12 fingers of 26 um, with a one-finger dummy at each end of both rows whose drain, gate and source are on `common`; one n-well over the quad, tied to `tail` through the guard rings, and a wired vss ring round the well |
 | input chopper | four switches under the pair, mirrored about its axis: xsi1 and xsi3 (on inp) to the left, xsi4 and xsi2 (on inn) to the right, each in its own ring with its gate-node dummy in a ring right over it (xdi1, xdi3, xdi4, xdi2), the dummy's gate-node riser on the switch's; the group is centred on the quarter micron nearest the pair's axis, where the 0.5 um riser grid is symmetric, and where two riser places are equally near, the left half takes the left one and the right half the right one |
 | tail and tail cascode | xcasc under xtail, one n-well on vdd, 4 um from the pair's vss ring |
-| folding sinks | cross-quad of halves of five fingers, xsink1 xsink2 over xsink2 xsink1, with shared guard ring sides; xrs1 and xrs2 side by side |
+| folding sinks | cross-quad of halves of ten fingers, xsink1 xsink2 over xsink2 xsink1, with shared guard ring sides; xrs1 and xrs2 side by side |
 | fold chopper | xsf1, xsf3, xsf4, xsf2 in a row, in the mirror order of the input chopper |
 | folding cascodes | xcn1, xcn2 in A B B A, each part two rows of two fingers |
 | mirror | xcp1, xcp2 in A B B A, each part four rows of three fingers; xld1, xld2 in A B B A; xrl1 and xrl2 side by side; the mirror chopper in the order xsm1, xsm3, xsm4, xsm2, left of the pfet cascodes, so that the ph1b and ph2b tracks from it to the input chopper's dummies never cross first or mirror |
@@ -54,9 +54,9 @@ The Miller array's bottom plates are joined by metal4 stubs through both rows to
 
 ## Extraction with wire resistance
 
-signoff/hb_opamp.toml extracts the core with wire resistance (`parasitics = "rc"`). The extraction takes 35 to 50 s in `signoff run signoff/hb_opamp.toml` (both extractions, with the machine shared) and gives a netlist of 463 devices, 14,715 resistors and 7887 fF of wiring capacitance. Most resistors lie on vdd, vss and common (6859, 3364 and 1638), in the guard rings and the source straps. The channel's configuration simulates the capacitance-only extraction with merged fingers by default, and `make signoff-rc` (`rc/hydrobridge_rc.toml`) runs its locked rows on the resistance extraction (doc/notes/opamp-rc-extraction.md).
+signoff/hb_opamp.toml extracts the core with wire resistance (`parasitics = "rc"`). The extraction takes 35 to 50 s in `signoff run signoff/hb_opamp.toml` (both extractions, with the machine shared) and gives a netlist of 484 devices and 15,284 resistors. Most resistors lie on vdd, vss and tail (7094, 3965 and 1197), in the guard rings and the source straps. The channel's configuration simulates the capacitance-only extraction with merged fingers by default, and `make signoff-rc` (`rc/hydrobridge_rc.toml`) runs its locked rows on the resistance extraction (doc/notes/opamp-rc-extraction.md).
 
-On the drawing before the gate-node dummies, the wiring on the signal nets was 191 fF on `first`, 247 fF on `mirror`, 228 and 234 fF on the folds, 116 and 111 fF on cs1 and cs2, 21 fF on each of inp and inn, and 196 fF on each of gp1 and gp2. Most of it lies inside the devices, between a drain's straps and columns and the source and gate beside them. Magic also reports 897 fF between `out` and `zero` beside the units, which the margins below include. The capm plates shield that coupling in silicon, and with it taken out `python3 tools/miller_plates.py` gives pm_unity 59.18 deg at ss_hot_passives_low, 1.1 to 2.2 deg below the extracted margins at the five corners.
+On the drawing before the gate-node dummies, the wiring on the signal nets was 191 fF on `first`, 247 fF on `mirror`, 228 and 234 fF on the folds, 116 and 111 fF on cs1 and cs2, 21 fF on each of inp and inn, and 196 fF on each of gp1 and gp2. Most of it lies inside the devices, between a drain's straps and columns and the source and gate beside them. Magic also reports a coupling between `out` and `zero` beside the units (895 fF on the present core), which the margins below include. The capm plates shield that coupling in silicon, and with it taken out `python3 tools/miller_plates.py` gives pm_unity 60.18 deg at ss_hot_passives_low on the present core, 1.0 to 2.1 deg below the extracted margins at the five corners.
 
 ## Results
 
@@ -64,11 +64,11 @@ On the drawing before the gate-node dummies, the wiring on the signal nets was 1
 
 | Corner | pm_unity, extracted with resistance | pm_unity, schematic |
 |---|---|---|
-| tt | 73.53 deg | 78.66 deg |
-| ss_cold | 77.64 deg | 83.15 deg |
-| ss_hot | 69.05 deg | 74.12 deg |
-| ff_cold | 72.84 deg | 77.57 deg |
-| ss_hot_passives_low | 61.49 deg | 65.56 deg |
+| tt | 71.27 deg | 77.94 deg |
+| ss_cold | 77.22 deg | 83.65 deg |
+| ss_hot | 68.45 deg | 74.27 deg |
+| ff_cold | 69.83 deg | 77.22 deg |
+| ss_hot_passives_low | 62.31 deg | 68.32 deg |
 
 The schematic's margins are from `signoff sim signoff/hb_opamp.toml unity --corner CORNER --schematic`. The channel on the resistance extraction of both op-amps, on the drawing before the gate-node dummies:
 

@@ -1,6 +1,6 @@
 # hb_opamp extracted with wire resistance
 
-With `parasitics = "rc"` the sign-off runs Magic's resistance extraction without its own simplification and then reduces the network to the nodes that the devices and capacitances need. For the chopped core before the input cascodes this left 455 devices and about 13,500 resistors, most of them on vdd, vss and common. They come from the generators' guard rings, whose contacts to the tap each become a node, and from the via arrays of the wide source straps. The final core, with the gate-node dummies, leaves 463 devices and 14,715 resistors. A drawing with pfet input cascodes over the cross-quad, not kept (doc/notes/chopped-mode.md), left 512 devices and 51,469 resistors (32,183 on vss): the reduction kept 466 inner nodes of vss, none of which touches a device or a capacitance, each with 180 to 250 resistors. The raw network had grown by only a few percent, so the reduction, which leaves a node with more than about 100 connections, stopped early on the larger vss ring round the pair's well and the cascode row.
+With `parasitics = "rc"` the sign-off runs Magic's resistance extraction without its own simplification and then reduces the network to the nodes that the devices and capacitances need. For the chopped core before the input cascodes this left 455 devices and about 13,500 resistors, most of them on vdd, vss and common. They come from the generators' guard rings, whose contacts to the tap each become a node, and from the via arrays of the wide source straps. The core with the gate-node dummies left 463 devices and 14,715 resistors, and the present core, with the wider folding sinks, 484 and 15,284. A drawing with pfet input cascodes over the cross-quad, not kept (doc/notes/chopped-mode.md), left 512 devices and 51,469 resistors (32,183 on vss): the reduction kept 466 inner nodes of vss, none of which touches a device or a capacitance, each with 180 to 250 resistors. The raw network had grown by only a few percent, so the reduction, which leaves a node with more than about 100 connections, stopped early on the larger vss ring round the pair's well and the cascode row.
 
 ## Run time
 

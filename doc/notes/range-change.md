@@ -11,7 +11,8 @@ A tail after a change from x64 to x8 was reported on the first drawn core: settl
 | first drawn core, capacitance only, one device a finger | 0.69 / 1.17 us | 6.97 / 10.87 us | at the commit before the redraw, with range_change.sp adapted to its pins (not kept) |
 | the same, schematic | 0.67 / 1.13 us | 6.71 / 10.45 us | as above, with --schematic |
 | redrawn core before the gate-node dummies, capacitance only, merged | 0.75 / 1.25 us | 7.47 / 11.65 us | `make range-change` on that drawing |
-| final core, capacitance only, merged | 0.75 / 1.25 us | 7.47 / 11.65 us | `make range-change` |
+| core with the gate-node dummies, before the first stage's repair at fast and hot, capacitance only, merged | 0.75 / 1.25 us | 7.47 / 11.65 us | `make range-change` on that drawing |
+| present core, capacitance only, merged | 0.71 / 1.19 us | 7.19 / 11.21 us | `make range-change` |
 
 On the first core the record was also run with ngspice's default solver, with the supply ramped from 0 V, with the change at the trough of the sine and in mismatch samples 1 to 8 (0.77 to 1.33 us to 0.1%), and it never showed the tail. From 3 us after the change vout - ref stays within 0.2 uV of the reference record. The only node whose difference lasts for tens of microseconds is g64p, the gate of the x64 range switches in hb_ladder: 0.6 to 0.7 mV that changes sign at every 20 ns step of trapezoidal integration, on the schematic as on the extraction, and that is gone with gear integration. It reaches the taps at 27 uV 2 us after the change and 1.2 uV at 10 us, and never the output above 0.2 uV. This numerical ringing is the only candidate found with the reported time scale.
 
