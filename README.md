@@ -131,7 +131,7 @@ and the tests pass with:
 
     make test
 
-Both install what they need first (`tools/setup.sh`). `.ci/run` builds the cells, draws the core and writes its merged extraction with `make netlist`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and then runs `make test`. On a clean clone with 8 cores and an empty HOME `.ci/run` took 1491 s and 79 CPU-minutes (user time), 12 minutes of it in `make test`. Longer runs are make targets whose logs are kept in build/records/ and whose figures are recorded in the documents: `make chop-zero-x8` (the chopped offset at x8 over 30 samples), `make range-change` (settling after a range change, in the datasheet), `make range-change-rc` (the same on the resistance extraction) and `make signoff-rc` (the channel's locked rows on the resistance extraction). While designing, one bench at one corner runs with `make bench BENCH=loop CORNER=ss_cold` (or `CONFIG=signoff/hb_opamp.toml BENCH=unity`), and `make gmid` prints the kit's gm/Id table from which the first sizes were taken.
+Both install what they need first (`tools/setup.sh`). `.ci/run` builds the cells, draws the core and writes its merged extraction with `make netlist`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and then runs `make test`. On a clean clone with 8 cores and an empty HOME `.ci/run` took 1065 s and 58 CPU-minutes (user time), 8 minutes of it in `make test`. Longer runs are make targets whose logs are kept in build/records/ and whose figures are recorded in the documents: `make chop-zero-x8` (the chopped offset at x8 over 30 samples), `make range-change` (settling after a range change, in the datasheet), `make range-change-rc` (the same on the resistance extraction) and `make signoff-rc` (the channel's locked rows on the resistance extraction). While designing, one bench at one corner runs with `make bench BENCH=loop CORNER=ss_cold` (or `CONFIG=signoff/hb_opamp.toml BENCH=unity`), and `make gmid` prints the kit's gm/Id table from which the first sizes were taken.
 
 ## Verification
 
