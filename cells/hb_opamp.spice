@@ -93,7 +93,7 @@ xsm3 md1 ph2b lc2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=4.35 p
 xsm4 md2 ph2b lc1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * mirror cascodes, wide for their own flicker, which the choppers do not reach
-* l 2 gives gm/gds above 100 and twice the area, so their two sources, outside the mirror chopper,
+* l 2 gives gm/gds above 100 at tt and twice the area, so their two sources, outside the mirror chopper,
 * differ by 1.3 to 1.6 mv on average at tt with 0.35 mv one sigma, which the loads turn into part
 * of the chopped residual offset
 xcp1 mirror vcp lc1 vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=2 nf=12 ad=69.6 as=69.6 pd=483.48 ps=483.48

@@ -32,7 +32,7 @@ The figures are the nominal sample of the mismatch bench on the schematic, run w
 
 The lines marked - are single changes tried on the schematic on the way to attempt 2.
 
-Attempt 2's schematic gave the same chopped residual offset, sample by sample within 2 uV, as the old core's (worst of 30 at tt: 35.7 against 33.9 uV). Its extraction orders the devices differently, so each mismatch sample draws the op-amps' devices differently, and sample 2 gave 54.0 uV: the old core's extraction gives -29.2 uV there. The ladder's part of each sample stayed, and the part from the op-amps outside the choppers changed. Period averages of the cascode sources over the 30 samples of that extraction put the mirror cascodes' source difference lc1 - lc2 at 3.1 to 3.8 mV on average with 0.5 mV one sigma, the largest part of the op-amps' share. The mirror cascodes at l 1 had a gm/gds of 44, so the different drain voltages of the diode side and the output side moved their sources apart. At l 2, gm/gds is above 100, and the doubled area cuts their mismatch: on attempt 3's extraction lc1 - lc2 is 1.3 to 1.6 mV with 0.35 mV one sigma, the op-amps' share of the residual offset falls from 8.6 to 6.1 uV one sigma, and the worst of 30 is 40.0 uV. The longer cascodes need more vsg, and xrcp back at l 200 splits the room between xcp1 at ff, 85 C and the loads at ff, -40 C.
+Attempt 2's schematic gave the same chopped residual offset, sample by sample within 2 uV, as the old core's (worst of 30 at tt: 35.7 against 33.9 uV). Its extraction orders the devices differently, so each mismatch sample draws the op-amps' devices differently, and sample 2 gave -54.0 uV, where the old core's extraction gives -29.2 uV. The ladder's part of each sample stayed, and the part from the op-amps outside the choppers changed. Period averages of the cascode sources over the 30 samples of that extraction put the mirror cascodes' source difference lc1 - lc2 at 3.1 to 3.8 mV on average with 0.5 mV one sigma, the largest part of the op-amps' share. The mirror cascodes at l 1 had a gm/gds of 44, so the different drain voltages of the diode side and the output side moved their sources apart. At l 2, gm/gds is above 100 at tt, and the doubled area cuts their mismatch: on attempt 3's extraction lc1 - lc2 is 1.3 to 1.6 mV with 0.35 mV one sigma, the op-amps' share of the residual offset, with the weights of the budget in doc/notes/chopped-mode.md, falls from 8.6 to 6.1 uV one sigma, and the worst of 30 is 40.0 uV. The longer cascodes need more vsg, and xrcp back at l 200 splits the room between xcp1 at ff, 85 C and the loads at ff, -40 C.
 
 ## Fix
 
